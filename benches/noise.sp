@@ -1,0 +1,17 @@
+Okeref output noise from 10 Hz to 100 kHz into 20 pF at code 32
+.include dut.inc
+vavdd avdd 0 {vdd}
+.save v(vout) @n.xdut.xcgen.xcascode.nsg13_hv_nmos[ids]
+
+.control
+op
+let iop_ua = @n.xdut.xcgen.xcascode.nsg13_hv_nmos[ids]*1e6
+let vout_v = v(vout)
+print iop_ua vout_v
+
+noise v(vout) vavdd dec 20 10 100k
+setplot noise2
+let vn_uvrms = onoise_total*1e6
+print vn_uvrms
+.endc
+.end
