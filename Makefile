@@ -9,7 +9,10 @@ all: level
 level: netlists
 	signoff sim $(CONFIG) level --corner tt
 
-netlists: cells/okeref_rref.spice cells/okeref_tree.spice benches/hazards.inc
+netlists: cells/okeref_cgen.spice cells/okeref_rref.spice cells/okeref_tree.spice benches/hazards.inc benches/okeref_probed.inc
+
+cells/okeref_cgen.spice: cells/cgen.py
+	$(PYTHON) cells/cgen.py
 
 cells/okeref_rref.spice: cells/rref.py
 	$(PYTHON) cells/rref.py
@@ -17,8 +20,11 @@ cells/okeref_rref.spice: cells/rref.py
 cells/okeref_tree.spice: cells/tree.py
 	$(PYTHON) cells/tree.py
 
-benches/hazards.inc: benches/hazards.py $(filter-out cells/okeref_rref.spice cells/okeref_tree.spice,$(wildcard cells/*.spice))
+benches/hazards.inc: benches/hazards.py $(wildcard cells/*.spice)
 	$(PYTHON) benches/hazards.py
+
+benches/okeref_probed.inc: benches/probe.py cells/okeref.spice
+	$(PYTHON) benches/probe.py
 
 test: pytest signoff
 

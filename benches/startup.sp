@@ -2,13 +2,16 @@ Okeref start-up from 0 V supply, code 32, 20 pF load
 .include dut.inc
 .param tramp=10u
 vavdd avdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
-.save v(vout) i(vavdd) @n.xdut.xcgen.xcascode.nsg13_hv_nmos[ids]
+.save v(vout) i(vavdd) v(xdut.xstartup.start) @n.xdut.xcgen.xcascode.nsg13_hv_nmos[ids]
 
 * settled value, supply current and I_op 50 us after the ramp
 .tran 50n {tramp+60u}
 .meas tran vout_end find v(vout) at={tramp+50u}
 .meas tran iop_end find @n.xdut.xcgen.xcascode.nsg13_hv_nmos[ids] at={tramp+50u}
 .meas tran idd_avg avg i(vavdd) from={tramp+45u} to={tramp+50u}
+
+* I_op when the injector lets go for the last time
+.meas tran iop_release find @n.xdut.xcgen.xcascode.nsg13_hv_nmos[ids] when v(xdut.xstartup.start)=0.3 fall=last
 
 .control
 * running point at this corner and code
@@ -21,7 +24,8 @@ run
 let settle_pct = 100*abs(vout_end - vout_op)/vout_op
 let idd_ua = -idd_avg*1e6
 let iop_ua = iop_end*1e6
-print settle_pct idd_ua iop_ua
+let iop_release_ua = iop_release*1e6
+print settle_pct idd_ua iop_ua iop_release_ua
 .endc
 .include hazards.inc
 .end

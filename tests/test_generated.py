@@ -9,9 +9,11 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 
 GENERATED = [
+    ("cells/cgen.py", "cells/okeref_cgen.spice"),
     ("cells/rref.py", "cells/okeref_rref.spice"),
     ("cells/tree.py", "cells/okeref_tree.spice"),
     ("benches/hazards.py", "benches/hazards.inc"),
+    ("benches/probe.py", "benches/okeref_probed.inc"),
 ]
 
 
@@ -28,3 +30,9 @@ def test_ladder_counts():
     assert text.count("\nxseg") == 63 * 4
     for segment in range(1, 64):
         assert text.count(f"\nxseg{segment}_") == 4
+
+
+def test_current_generator_counts():
+    text = (ROOT / "cells/okeref_cgen.spice").read_text()
+    assert text.count("\nxsense") == 8
+    assert text.count("\nxgroup") == 40

@@ -1,0 +1,13 @@
+* okeref_startup: current injection until a copy of I_op passes V_BE/R_th
+.subckt okeref_startup avdd avss sense inj
+
+* detector, no latch
+xthreshold sense avss avss rppd w=0.5u l=308u ; R_th 160 kOhm, releases at 1.6 times the unstable point of I_op
+xdetector start sense avss avss npn13G2 Nx=1 ; steals the pull-up current once the sense copy passes V_BE/R_th
+
+* injector
+xpullup start avss avdd avdd sg13_hv_pmos w=0.5u l=40u ; about 1 uA, weak so the detector wins
+xdiode start start avss avss sg13_hv_nmos w=1u l=4u ; holds the detector collector under 1 V
+xinjector inj start avss avss sg13_hv_nmos w=10u l=4u ; ten times the pull-up current into the mirror input
+xwire_start start avss cparasitic c=5f
+.ends okeref_startup
