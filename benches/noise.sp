@@ -1,7 +1,6 @@
 Okeref output noise from 10 Hz to 100 kHz into 20 pF at code 32
 .include dut.inc
-vavdd avdd 0 {vdd}
-.save v(vout) @n.xdut.xcgen.xcascode.nsg13_hv_nmos[ids]
+vavdd avdd 0 dc {vdd} ac 1
 
 .control
 op

@@ -4,8 +4,9 @@ Okeref start-up from 0 V supply, code 32, 20 pF load
 vavdd avdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 .save v(vout) i(vavdd) v(xdut.xstartup.start) @n.xdut.xcgen.xcascode.nsg13_hv_nmos[ids]
 
+.csparam tramp={tramp}
+
 * settled value, supply current and I_op 50 us after the ramp
-.tran 50n {tramp+60u}
 .meas tran vout_end find v(vout) at={tramp+50u}
 .meas tran iop_end find @n.xdut.xcgen.xcascode.nsg13_hv_nmos[ids] at={tramp+50u}
 .meas tran idd_avg avg i(vavdd) from={tramp+45u} to={tramp+50u}
@@ -20,7 +21,10 @@ let vout_op = v(vout)
 let iop_op_ua = @n.xdut.xcgen.xcascode.nsg13_hv_nmos[ids]*1e6
 print vout_op iop_op_ua
 
-run
+* the ramp starts from a solution at zero supply, not from the running point
+alter vavdd dc = 0
+let stop = tramp + 60u
+tran 50n $&stop
 let settle_pct = 100*abs(vout_end - vout_op)/vout_op
 let idd_ua = -idd_avg*1e6
 let iop_ua = iop_end*1e6

@@ -6,7 +6,7 @@ xthreshold sense avss avss rppd w=0.5u l=308u ; R_th 160 kOhm, releases at 1.6 t
 xdetector start sense avss avss npn13G2 Nx=1 ; steals the pull-up current once the sense copy passes V_BE/R_th
 
 * injector
-xpullup start avss avdd avdd sg13_hv_pmos w=0.5u l=40u ; about 1 uA, weak so the detector wins
+xpullup start sense avdd avdd sg13_hv_pmos w=0.5u l=40u ; under 1 uA, weak so the detector wins, gate on sense so V_SG stays below 3.3 V once running
 xdiode start start avss avss sg13_hv_nmos w=1u l=4u ; holds the detector collector under 1 V
 xinjector inj start avss avss sg13_hv_nmos w=10u l=4u ; ten times the pull-up current into the mirror input
 xwire_start start avss cparasitic c=5f
