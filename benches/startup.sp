@@ -1,18 +1,9 @@
 Okeref start-up from 0 V supply, code 32, 20 pF load
 .include dut.inc
 .param tramp=10u
+.csparam tramp={tramp}
 vavdd avdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 .save v(vout) i(vavdd) v(xdut.xstartup.start) @n.xdut.xcgen.xcascode.nsg13_hv_nmos[ids]
-
-.csparam tramp={tramp}
-
-* settled value, supply current and I_op 50 us after the ramp
-.meas tran vout_end find v(vout) at={tramp+50u}
-.meas tran iop_end find @n.xdut.xcgen.xcascode.nsg13_hv_nmos[ids] at={tramp+50u}
-.meas tran idd_avg avg i(vavdd) from={tramp+45u} to={tramp+50u}
-
-* I_op when the injector lets go for the last time
-.meas tran iop_release find @n.xdut.xcgen.xcascode.nsg13_hv_nmos[ids] when v(xdut.xstartup.start)=0.3 fall=last
 
 .control
 * running point at this corner and code
@@ -20,12 +11,24 @@ op
 let vout_op = v(vout)
 let iop_op_ua = @n.xdut.xcgen.xcascode.nsg13_hv_nmos[ids]*1e6
 print vout_op iop_op_ua
+set vout_running = "$&vout_op"
 
-* the ramp starts from a solution at zero supply, not from the running point
+* ramp from a solution at zero supply, not from the running point
 alter vavdd dc = 0
 let stop = tramp + 60u
 tran 50n $&stop
-let settle_pct = 100*abs(vout_end - vout_op)/vout_op
+
+* settled value, supply current and I_op 50 us after the ramp
+let settled = tramp + 50u
+let window = tramp + 45u
+meas tran vout_end find v(vout) at=$&settled
+meas tran iop_end find @n.xdut.xcgen.xcascode.nsg13_hv_nmos[ids] at=$&settled
+meas tran idd_avg avg i(vavdd) from=$&window to=$&settled
+
+* I_op when the injector lets go for the last time
+meas tran iop_release find @n.xdut.xcgen.xcascode.nsg13_hv_nmos[ids] when v(xdut.xstartup.start)=0.3 fall=last
+
+let settle_pct = 100*abs(vout_end - $vout_running)/$vout_running
 let idd_ua = -idd_avg*1e6
 let iop_ua = iop_end*1e6
 let iop_release_ua = iop_release*1e6

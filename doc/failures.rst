@@ -1,0 +1,29 @@
+Design failures
+===============
+
+Each entry is a failure met while building the first cut, with its cause and the fix now in the design.
+
+First K_m leaves the output drifting upward
+-------------------------------------------
+
+With R'/R'' = 24/128 units (K_m = 1.1875, the plan's first value) the output at code 32 rose from 1.0244 V at -40 C to 1.0293 V at 85 C, a box figure of 38 ppm/C at tt with nominal devices. I_op itself was flat to 0.2%, so the numerator tracked R_ks, and the output took on the +37 ppm/K of the 2 x 2 um rppd unit through R_ref. The numerator must instead fall with the unit's coefficient, which takes a larger K_m. A three-temperature sweep (-40, 27 and 85 C) gave 6.6 ppm/C at R'/R'' = 24.5/128 and 4.9 ppm/C at 24.25/126 (K_m = 1.1925), with a slope of about -3 ppm/C at the ends. R_ks was then resized from 32.5 to 34 units so that the ladder centre stays near 1.000 V. These sweeps ran outside the repository on the core, R_ref and Q_S/Q_C with an ideal amplifier in place of the buffer, at tt, schematic. The tc bench repeats the figure on the whole circuit.
+
+Start-up transient stops at the turn-on of Q_D
+-----------------------------------------------
+
+The first start-up runs stopped with "timestep too small" at Q_D when the loop began to conduct, near 4.8 us into the 10 us ramp, at every time step from 50 ns down to 20 ns and with the HBT self-heating off as well. Only a 5 ns step, or the trapezoidal method at 20 ns, passed, and both cost too much for the 1 ms ramp. The node where it happened, the m-group emitter, was crossing zero at a few hundred nanovolts with every HBT still near zero current. Lowering the charge tolerance to chgtol=1e-16 (with itl4=100) in the spice options let the 10 us ramp pass at a 50 ns step. We have not traced the failure further than that.
+
+Start-up bench began at the running point
+-----------------------------------------
+
+A source written as ``dc {vdd} pwl(0 0 ...)`` makes ngspice take the transient's initial solution at the dc value, so the first start-up deck ramped a circuit that was already running and proved nothing. The deck now takes the running point with ``op`` first, sets the source's dc value to zero with ``alter``, and only then runs the transient, so the ramp starts from a solution at zero supply. Starting with ``uic`` instead gave NaN in the first steps.
+
+Start-up pull-up saw the whole supply
+-------------------------------------
+
+The start-up pull-up PMOS had its gate on avss, so its gate-source voltage was the full supply, 3.3 V at tt and 3.6 V at fast_hot, above the 3.3 V rating. The start-up bench showed it as a largest V_GS of 3.300 V. Its gate now sits on the sense node, which rises to about 0.86 V once the loop runs, so the device sees at most 2.7 V.
+
+Buffer mirror load in deep strong inversion
+-------------------------------------------
+
+The first buffer had its PMOS mirror load at 1.5 V of source-gate voltage, so the mirror output sat at the edge of saturation under the output device's gate and the gain fell to 76 dB at tt and 60 dB at fast_hot. A wider load at 0.35 V of overdrive restored the gain, raised the pair's gm and placed the nulling resistor's zero where it lifts the phase at 50 pF.
