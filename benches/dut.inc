@@ -22,6 +22,3 @@ rtrim5 drive5 trim5 10k
 xdut avdd 0 trim0 trim1 trim2 trim3 trim4 trim5 vout okeref
 cload vout 0 {cload}
 
-* running point of the current generator, so an op never settles on the zero or the unstable equilibrium
-.nodeset v(xdut.k)=0.84 v(xdut.xcgen.base)=0.71 v(xdut.xcgen.emitter)=0.19 v(xdut.xcgen.collector)=0.73
-.nodeset v(xdut.vcn)=1.65 v(xdut.iop)=1.7 v(xdut.bot)=0.71 v(xdut.fb)=1.73 v(vout)=1.0

@@ -27,9 +27,6 @@ cload vout 0 {cload}
 vprobe fb_amp fb dc 0 ac 1
 iprobe 0 fb_amp dc 0 ac 0
 
-* running point of the current generator, with fb and fb_amp now top-level nets
-.nodeset v(xdut.k)=0.84 v(xdut.xcgen.base)=0.71 v(xdut.xcgen.emitter)=0.19 v(xdut.xcgen.collector)=0.73
-.nodeset v(xdut.vcn)=1.65 v(xdut.iop)=1.7 v(xdut.bot)=0.71 v(fb)=1.73 v(fb_amp)=1.73 v(vout)=1.0
 
 .save v(fb) v(fb_amp) i(vprobe) @n.xdut.xcgen.xcascode.nsg13_hv_nmos[ids]
 
