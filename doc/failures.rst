@@ -27,3 +27,13 @@ Buffer mirror load in deep strong inversion
 -------------------------------------------
 
 The first buffer had its PMOS mirror load at 1.5 V of source-gate voltage, so the mirror output sat at the edge of saturation under the output device's gate and the gain fell to 76 dB at tt and 60 dB at fast_hot. A wider load at 0.35 V of overdrive restored the gain, raised the pair's gm and placed the nulling resistor's zero where it lifts the phase at 50 pF.
+
+Fixed nodesets lose the slow corner
+-----------------------------------
+
+The shared stimulus first carried nodesets at the typical running point (node k at 0.84 V, iop at 1.7 V and so on). At slow_cold, where iop sits at 1.32 V and vcn at 1.82 V, the operating point then failed through gmin and source stepping, fell back to a transient operating point, and the start-up deck read an output of 0.1 mV as its final value. Without nodesets the operating point converges to the running point at all three corners (psrr deck, I_op 19.8, 18.3 and 21.6 uA), because the injector keeps the zero state from being an equilibrium. The nodesets were removed, and every bench prints I_op so that a wrong solution cannot pass unseen.
+
+Operating point fails at some mismatch samples
+----------------------------------------------
+
+At about one sample in ten at tt, the first operating point of the level and tc benches failed dynamic gmin, true gmin and source stepping, with "temperature limiting function received NaN" from the self-heating HBT model. ngspice then fell back on a transient operating point, which either failed after minutes or, on an earlier test circuit, returned 0.78 V at one sweep point without an error. The bench driver now turns that fallback off (``optran 1 1 1 0 0 0``), so a failed operating point fails at once, and retries a failed analysis with ``option rshunt=1e15`` and then ``1e14``. On two samples the 1e14 shunt moved the output by 0.6 uV against a run without it. A shunt in the deck itself only moved the failures to other samples, so it is used on the retry alone. The circuit's own convergence at those samples is still open.

@@ -1,0 +1,173 @@
+"""ngspice in pipe mode, so that one process keeps its mismatch draw across trim codes."""
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+IOP = "@n.xdut.xcgen.xcascode.nsg13_hv_nmos[ids]"
+IOP_RANGE_UA = (16.0, 24.0)
+
+MARK = "@@ready"
+VALUE = re.compile(r"^(\S+) = (\S+)$")
+TEMPERATURE = re.compile(r"Doing analysis at TEMP = (\S+)")
+
+FAILURE = re.compile(r"\berror\b|aborted|interrupted|transient op started|no convergence|timestep too small", re.IGNORECASE)
+
+# At a few mismatch samples gmin and source stepping fail on singular rppd and HBT nodes,
+# and a second try with a shunt on every node converges. On the samples tried, a 100 TOhm
+# shunt moved the output by 0.6 uV, far below the figures it serves.
+SHUNTS = (None, "1e15", "1e14")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SimulationError(f"{name} is not set, so this bench must run under signoff")
+    return value
+
+
+def write_deck(name, title, lines, saves=("v(vout)", IOP)):
+    deck = Path(environment("SIGNOFF_DIR")) / f"{name}.sp"
+    text = [
+        title,
+        f".include {environment('SIGNOFF_HEADER')}",
+        f".include {environment('SIGNOFF_NETLIST')}",
+        # ngspice finds dut.inc's own ../cells/okeref.spice relative to dut.inc, wherever the deck lies
+        f".include {ROOT / 'benches' / 'dut.inc'}",
+        *lines,
+        f".save {' '.join(saves)}",
+        ".end",
+        "",
+    ]
+    deck.write_text("\n".join(text))
+    return deck
+
+
+def number(name, text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise SimulationError(f"{name} = {text!r} is no number") from None
+    if not math.isfinite(value):
+        raise SimulationError(f"{name} = {text} is not finite")
+    return value
+
+
+class Ngspice:
+    def __init__(self, deck):
+        self.deck = Path(deck)
+        self.log = open(self.deck.with_suffix(".log"), "w")
+        self.process = subprocess.Popen(
+            ["ngspice", "-p", self.deck.name],
+            cwd=self.deck.parent,
+            stdin=subprocess.PIPE,
+            stdout=subprocess.PIPE,
+            stderr=subprocess.STDOUT,
+            text=True,
+        )
+        self.code = None
+
+        # A failed operating point would fall back on a transient one, which can leave the
+        # self-biased loop anywhere. optran with a zero step turns that fallback off.
+        self.send("set num_threads=1", "set wr_singlescale", "set wr_vecnames", "optran 1 1 1 0 0 0")
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except BrokenPipeError:
+                pass
+            self.process.wait()
+        self.log.close()
+
+    def send(self, *commands):
+        """Run commands and return ngspice's output lines, failing on any error it reports."""
+        try:
+            self.process.stdin.write("".join(f"{command}\n" for command in commands) + f"echo {MARK}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise SimulationError(f"ngspice ended early, see {self.log.name}") from None
+
+        lines = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == MARK:
+                break
+            lines.append(line.rstrip("\n"))
+        self.log.flush()
+
+        failed = [line.strip() for line in lines if FAILURE.search(line)]
+        if failed:
+            raise SimulationError(f"ngspice failed on {' / '.join(commands)}: {failed[0]}")
+        if self.process.poll() is not None:
+            raise SimulationError(f"ngspice ended early, see {self.log.name}")
+        return lines
+
+    def solve(self, *commands):
+        """Run an analysis, trying the next convergence aid each time it fails."""
+        for shunt in SHUNTS:
+            aid = [f"option rshunt={shunt}"] if shunt else []
+            try:
+                return self.send("destroy all", *aid, *commands)
+            except SimulationError as error:
+                failure = error
+        raise failure
+
+    def apply(self, code):
+        if code != self.code:
+            self.send(f"alterparam code={code}", "reset")
+            self.code = code
+
+    def operating_point(self, temperature, *vectors):
+        """Return the printed text of each vector at an operating point, checking its temperature."""
+        lines = self.solve(f"option temp={temperature}", "op", f"print {' '.join(vectors)}")
+        simulated = [float(match.group(1)) for line in lines if (match := TEMPERATURE.search(line))]
+        if not simulated or abs(simulated[-1] - float(temperature)) > 1e-6:
+            raise SimulationError(f"the operating point ran at {simulated} C, not {temperature} C")
+
+        values = dict(match.groups() for line in lines if (match := VALUE.match(line.strip())))
+        missing = [vector for vector in vectors if vector not in values]
+        if missing:
+            raise SimulationError(f"ngspice printed no value for {', '.join(missing)}")
+        return [values[vector] for vector in vectors]
+
+    def temperature_sweep(self, start, stop, step, *vectors):
+        """Return the temperatures and each vector of a DC temperature sweep as lists of floats."""
+        table = self.deck.with_name("sweep.txt")
+        table.unlink(missing_ok=True)
+        self.solve(f"dc temp {start} {stop} {step}", f"wrdata {table.name} {' '.join(vectors)}")
+        if not table.exists():
+            raise SimulationError("ngspice wrote no sweep table")
+
+        rows = [line.split() for line in table.read_text().splitlines() if line.strip()]
+        if not rows or rows[0] != ["temp-sweep", *vectors]:
+            raise SimulationError(f"sweep table starts with {rows[:1]}, not the vectors asked for")
+        points = round((stop - start) / step) + 1
+        if len(rows) - 1 != points or any(len(row) != len(vectors) + 1 for row in rows[1:]):
+            raise SimulationError(f"sweep table holds {len(rows) - 1} rows, not {points}")
+        columns = list(zip(*rows[1:]))
+        names = ["temperature", *vectors]
+        return [[number(name, text) for text in column] for name, column in zip(names, columns)]
+
+
+def iop_ua(text):
+    return number(IOP, text) * 1e6
+
+
+def iop_outside(values_ua):
+    low, high = IOP_RANGE_UA
+    return [value for value in values_ua if not low <= value <= high]

@@ -1,0 +1,83 @@
+# Okeref
+
+Okeref is a 1.000 V reference macro for the column ADCs of an image sensor on IHP SG13G2. It runs from 3.0 to 3.6 V over -40 to 85 C and is trimmed once, at 27 C and 3.3 V, through six static code pins.
+
+The reference is current-mode. A compensated npn13G2 current generator makes a current I_op of about 20 uA whose drift cancels that of the rppd unit, a cascoded PMOS mirror copies it into a string of identical rppd units (R_ref), a 64:1 tree of transmission gates picks one tap of the string, and a two-stage Miller buffer drives the output through a compensator diode that cancels the drift of the diode under R_ref. The level is a ratio of resistors times a compensated base-emitter voltage, and the buffer adds no gain, so its offset and noise reach the output once.
+
+```
+ avdd ──┬───────────────┬──────────────┬───────────────┬──────────────┬────────
+    [startup]──►iop──[mirror, cascoded and degenerated PMOS, units of 10 uA]
+        │ sense         │ 2 units     │ 6 units       │ 2 units      │ 2 units   1 + 1 unit
+        └───────────  [cgen]       node k          tap63 ┐         fb          [bias] [buffer]
+                      m-group      Q_D, R'/R''     ladder│ 64 taps  Q_C (comp)
+                      R_ks, cascode                R_main│
+                                                   Q_S   │
+                                    trim0..trim5 ──►[tree]──►[filter]──►[buffer]──► vout
+                                                                          ▲   │
+                                                                    fb ───┘   Q_C
+```
+
+## Results
+
+Every figure below comes from the transistor-level schematic with estimated wire loads, through `signoff sim signoff/okeref.toml BENCH --corner CORNER` on the committed netlists. No block is drawn yet, so no figure is from an extracted layout, and the Verilog-A model does not exist yet.
+
+| Row | Limit | tt | slow_cold | fast_hot | Bench |
+|---|---|---|---|---|---|
+| function_tt, trimmed level, nominal devices | 1.000 V +-2 mV | 0.99971 V (code 35) | | | level |
+| function, trimmed level, nominal devices | 1.000 V +-2 mV | 0.99971 V | 0.99961 V (code 31) | 1.0003 V (code 38) | level |
+| level, 30 mismatch samples | 1.000 V +-2 mV | 0.99938 to 1.0005 V | see CI | see CI | level |
+| tc_nominal, box method after trim | at most 25 ppm/C (stretch) | 4.4 ppm/C | 17.2 ppm/C | 14.0 ppm/C | tc |
+| tc, 30 mismatch samples | at most 100 ppm/C | 3.5 to 54.3 ppm/C | see CI | see CI | tc |
+| noise, 10 Hz to 100 kHz into 20 pF | at most 60 uVrms | 34.5 uVrms | 29.9 uVrms | 38.4 uVrms | noise |
+| psrr at 1 kHz | at least 45 dB | 57.0 dB | 56.3 dB | 57.6 dB | psrr |
+| phase_margin, 5 / 20 / 50 pF | at least 50 deg | 110 / 100 / 84 deg | 118 / 108 / 92 deg | 103 / 92 / 76 deg | stability |
+| startup, 10 us / 1 ms ramp | within 1% after 50 us | 0.0042 / 0.00003% | see below | 0.0003 / 0.00001% | startup |
+| supply_current | at most 300 uA | 198 uA | 183 uA | 216 uA | startup |
+| trim_step | at most 1.5 mV | 1.455 mV | see CI | 1.448 mV | trim |
+| trim_down / trim_up | at least 45 mV | 45.8 / 45.8 mV | see CI | 45.6 / 45.6 mV | trim |
+
+The tc_nominal figure at tt (4.4 ppm/C) and the noise figure at tt (34.5 uVrms) come from `signoff sim signoff/okeref.toml tc --corner tt` and `signoff sim signoff/okeref.toml noise --corner tt`. The mismatch rows at the slow and fast corners are taken by the whole `signoff run`, whose table CI prints, and signoff/pending lists every row that is not met. The start-up figures at slow_cold were taken before the fixed nodesets were removed from the stimulus, when the operating point that serves as the final value failed at that corner (doc/failures.rst), so CI gives the first valid ones.
+
+The project's own rows hold I_op within 20 uA +-20% wherever a figure is taken, so a figure can never come from the zero or the unstable equilibrium of the self-biased loop, and the start-up bench holds every HBT's base-emitter voltage above -0.8 V and every sg13_hv gate-source voltage below 3.3 V through both ramps (worst seen: -0.72 V and 2.88 V).
+
+## Ports
+
+| Pin | Direction | Level |
+|---|---|---|
+| avdd, avss | supply | 3.0 to 3.6 V |
+| trim0..trim5 | input, static | CMOS at avdd levels, trim0 is the LSB, code 63 gives the highest output |
+| vout | output | 1.000 V after trim, load 5 to 50 pF, no DC load |
+
+The blocks follow the plan with three changes of port. The mirror biases its own cascodes from a resistor in its input branch, so it has no vcp port and okeref_bias only makes the NMOS cascode gate (ports vcn avss). The injector pulls on the mirror input iop, which is also the mirror's gate line, so the mirror has no separate inj port. The mirror and R_ref carry avss for the rppd substrate terminal, and the mirror has one more output, sense, that feeds the start-up detector.
+
+| Cell | Ports | Netlist |
+|---|---|---|
+| okeref | avdd avss trim0..trim5 vout | hand-written, wiring only |
+| okeref_cgen | k iop vcn avss | generated by cells/cgen.py |
+| okeref_mirror | avdd avss iop k rtop comp bias buf sense | hand-written |
+| okeref_bias | vcn avss | hand-written |
+| okeref_startup | avdd avss sense inj | hand-written |
+| okeref_rref | tap0..tap63 bot avss | generated by cells/rref.py |
+| okeref_comp | bot fb vout avss | hand-written |
+| okeref_tree | tap0..tap63 trim0..trim5 sel avdd avss | generated by cells/tree.py |
+| okeref_filter | sel inp avss | hand-written |
+| okeref_buffer | inp fb vout bias avdd avss | hand-written |
+
+## Trim
+
+The production procedure (okeref/trim.py) measures the output at code 32, computes c = round((652 + 32) (1.000 - V_off) / (V_32 - V_off) - 652), applies it and measures again. It refuses a missing, garbled or out-of-range reading and never returns a code outside 0 to 63. The level and tc benches run that same code against ngspice, one process per run so that the mismatch draw stays fixed between the two readings.
+
+## Set-up
+
+The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), Python 3 with pytest, GNU make, and `signoff`, the project's sign-off tool, which is required: it runs every bench at the three corners, draws the mismatch samples and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. Today the verdict is SIGNOFF OPEN, with every open item in signoff/pending.
+
+```
+make        # trimmed level at the typical corner
+make test   # pytest, then signoff run signoff/okeref.toml, whole
+```
+
+`.ci/run` installs what the tests use and calls `make test`.
+
+## Documents
+
+doc/design_review.rst keeps the review's findings with the run that covers each, and doc/failures.rst keeps every design failure met so far with its cause and fix.
