@@ -26,7 +26,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - The self-biased loop has an unstable equilibrium at 23 to 33% of the running current. An early release lets the loop fall back to zero, an NMOS threshold detector misses at one corner or the other, and an operating point can land on the unstable point and give a wrong trim code.
      - serious
      - A non-latching detector on a mirror copy of I_op against V_BE/R_th, released at 1.6 times the unstable point, fully off when running. Every bench prints I_op, and a row holds it within 20 uA +-20%.
-     - bench startup (I_op at release); rows iop_level, iop_tc_low, iop_tc_high, iop_noise, iop_psrr, iop_stability, iop_startup, iop_trim
+     - bench startup (I_op at release); rows iop_level, iop_tc_low, iop_tc_high, iop_noise, iop_psrr, iop_stability, iop_startup, iop_trim_low, iop_trim_high
    * - 4
      - At 3.6 V the trim inverters see a gate-source voltage of 3.6 V for life, above the 3.3 V rating, and the model reports nothing.
      - serious

@@ -37,3 +37,18 @@ Operating point fails at some mismatch samples
 ----------------------------------------------
 
 At about one sample in ten at tt, the first operating point of the level and tc benches failed dynamic gmin, true gmin and source stepping, with "temperature limiting function received NaN" from the self-heating HBT model. ngspice then fell back on a transient operating point, which either failed after minutes or, on an earlier test circuit, returned 0.78 V at one sweep point without an error. The bench driver now turns that fallback off (``optran 1 1 1 0 0 0``), so a failed operating point fails at once, and retries a failed analysis with ``option rshunt=1e15`` and then ``1e14``. On two samples the 1e14 shunt moved the output by 0.6 uV against a run without it. A shunt in the deck itself only moved the failures to other samples, so it is used on the retry alone. The circuit's own convergence at those samples is still open.
+
+Diode rail for vlog too weak
+----------------------------
+
+The first vlog rail was a stack of five diode-connected PMOS devices. Each sits below threshold at 0.6 V, so its current spread about a thousandfold over the corners and fell to 0.34 nA at ss, -40 C and 3.0 V, too little to hold the rail against the level shifters. The rail is now five equal rppd units of about 650 kOhm (vlog = 0.8 avdd at about 1 uA, 2.40 V at 3.0 V and 2.88 V at 3.6 V), with 1 pF of cap_cmim on vlog. Without that capacitor vlog reached 2.997 V at ff, -40 C and 3.6 V when the taps rose, coupled through the 126 PMOS wells. With it the peak is 2.90 V.
+
+Tree gates too resistive
+------------------------
+
+Six gates with 8 um PMOS devices came to about 16 kOhm in series at ss, 85 C with the taps at 1.65 V, above the 15 kOhm that the filter's time constant allows. The gate PMOS went to 10 um, and the worst case is now 13.4 kOhm (ss, 85 C, 3.6 V).
+
+Level lines snapping during the ramp
+------------------------------------
+
+With one inverter driving both phases of each level, start-up transients at ff and -40 C stopped with "timestep too small" when an input snapped over while the taps were still near 0 V. Each level now has its own drivers for the true and inverse lines behind the input inverter, and the remaining cases passed once chgtol=1e-16 was set.

@@ -31,12 +31,12 @@ Every figure below comes from the transistor-level schematic with estimated wire
 | noise, 10 Hz to 100 kHz into 20 pF | at most 60 uVrms | 34.5 uVrms | 29.9 uVrms | 38.4 uVrms | noise |
 | psrr at 1 kHz | at least 45 dB | 57.0 dB | 56.3 dB | 57.6 dB | psrr |
 | phase_margin, 5 / 20 / 50 pF | at least 50 deg | 110 / 100 / 84 deg | 118 / 108 / 92 deg | 103 / 92 / 76 deg | stability |
-| startup, 10 us / 1 ms ramp | within 1% after 50 us | 0.0042 / 0.00003% | see below | 0.0003 / 0.00001% | startup |
+| startup, 10 us / 1 ms ramp | within 1% after 50 us | 0.0042 / 0.00003% | 0.026 / 0.0003% | 0.0003 / 0.00001% | startup |
 | supply_current | at most 300 uA | 198 uA | 183 uA | 216 uA | startup |
-| trim_step | at most 1.5 mV | 1.455 mV | see CI | 1.448 mV | trim |
-| trim_down / trim_up | at least 45 mV | 45.8 / 45.8 mV | see CI | 45.6 / 45.6 mV | trim |
+| trim_step | at most 1.5 mV | 1.455 mV | 1.462 mV | 1.448 mV | trim |
+| trim_down / trim_up | at least 45 mV | 45.8 / 45.8 mV | 46.1 / 46.1 mV | 45.6 / 45.6 mV | trim |
 
-The tc_nominal figure at tt (4.4 ppm/C) and the noise figure at tt (34.5 uVrms) come from `signoff sim signoff/okeref.toml tc --corner tt` and `signoff sim signoff/okeref.toml noise --corner tt`. The mismatch rows at the slow and fast corners are taken by the whole `signoff run`, whose table CI prints, and signoff/pending lists every row that is not met. The start-up figures at slow_cold were taken before the fixed nodesets were removed from the stimulus, when the operating point that serves as the final value failed at that corner (doc/failures.rst), so CI gives the first valid ones.
+The tc_nominal figure at tt (4.4 ppm/C) and the noise figure at tt (34.5 uVrms) come from `signoff sim signoff/okeref.toml tc --corner tt` and `signoff sim signoff/okeref.toml noise --corner tt`. The mismatch rows at the slow and fast corners are taken by the whole `signoff run`, whose table CI prints, and signoff/pending lists every row that is not met.
 
 The project's own rows hold I_op within 20 uA +-20% wherever a figure is taken, so a figure can never come from the zero or the unstable equilibrium of the self-biased loop, and the start-up bench holds every HBT's base-emitter voltage above -0.8 V and every sg13_hv gate-source voltage below 3.3 V through both ramps (worst seen: -0.72 V and 2.88 V).
 
