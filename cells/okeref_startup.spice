@@ -1,9 +1,10 @@
 * okeref_startup: current injection until a copy of I_op passes V_BE/R_th
 .subckt okeref_startup avdd avss sense inj
+* Self-heating is off. At 10 uA or less the rise is under 0.1 K, and its thermal node made operating points fail at the cold corner.
 
 * detector, no latch
 xthreshold sense avss avss rppd w=0.5u l=308u ; R_th 160 kOhm, releases at 1.6 times the unstable point of I_op
-xdetector start sense avss avss npn13G2 Nx=1 ; steals the pull-up current once the sense copy passes V_BE/R_th
+xdetector start sense avss avss npn13G2 Nx=1 selft=0 ; steals the pull-up current once the sense copy passes V_BE/R_th
 
 * injector
 xpullup start sense avdd avdd sg13_hv_pmos w=0.5u l=40u ; under 1 uA, weak so the detector wins, gate on sense so V_SG stays below 3.3 V once running

@@ -52,3 +52,8 @@ Level lines snapping during the ramp
 ------------------------------------
 
 With one inverter driving both phases of each level, start-up transients at ff and -40 C stopped with "timestep too small" when an input snapped over while the taps were still near 0 V. Each level now has its own drivers for the true and inverse lines behind the input inverter, and the remaining cases passed once chgtol=1e-16 was set.
+
+HBT self-heating stalls the cold operating point
+------------------------------------------------
+
+In the first whole run of CI, the stability deck at slow_cold (ss, -40 C, 3.0 V) failed its operating point through gmin and source stepping, with "temperature limiting function received NaN" from the npn13G2 thermal node and singular rppd nodes, and then sat in ngspice's transient operating point for over ten minutes. The psrr deck of the same circuit converged at that corner, so the failure came and went with small changes of the netlist. Every npn13G2 instance now has its self-heating off (selft=0). With the model's thermal resistance of about 11 K/mW per instance, the largest device dissipation here (under 8 uW, the bias diode at 10 uA) heats a device by under 0.1 K, and we estimate that the difference between Q_D and the m-group moved the numerator by about 0.1 mV before trim. With the thermal node gone the same stability deck converged at slow_cold in 32 s (phase margin 92 degrees at 50 pF), and I_op moved from 18.343 to 18.349 uA.
