@@ -57,3 +57,8 @@ HBT self-heating stalls the cold operating point
 ------------------------------------------------
 
 In the first whole run of CI, the stability deck at slow_cold (ss, -40 C, 3.0 V) failed its operating point through gmin and source stepping, with "temperature limiting function received NaN" from the npn13G2 thermal node and singular rppd nodes, and then sat in ngspice's transient operating point for over ten minutes. The psrr deck of the same circuit converged at that corner, so the failure came and went with small changes of the netlist. Every npn13G2 instance now has its self-heating off (selft=0). With the model's thermal resistance of about 11 K/mW per instance, the largest device dissipation here (under 8 uW, the bias diode at 10 uA) heats a device by under 0.1 K, and we estimate that the difference between Q_D and the m-group moved the numerator by about 0.1 mV before trim. With the thermal node gone the same stability deck converged at slow_cold in 32 s (phase margin 92 degrees at 50 pF), and I_op moved from 18.343 to 18.349 uA.
+
+Whole sign-off over 30 minutes, trim failing at fast_hot
+--------------------------------------------------------
+
+The second whole run of CI took 31 minutes for the rows alone and 43 minutes with the planted fault, and the trim bench gave no figure at fast_hot. Every operating point of the whole circuit spent its direct first iterations in vain before dynamic gmin stepping converged, which took about 6 s of a trim code's 9 s. At fast_hot four of the 64 codes then also failed gmin and source stepping, and one of them failed the transient fallback too. The spice options now carry noopiter, so every operating point starts with gmin stepping. With it all 64 codes at fast_hot converge in gmin stepping, that trim run takes 4.6 minutes instead of about 13, a 30-sample level run at slow_cold 1.2 minutes instead of 2.2, and the figures are unchanged to the printed digits.
