@@ -19,26 +19,28 @@ The reference is current-mode. A compensated npn13G2 current generator makes a c
 
 ## Results
 
-Every figure below comes from the transistor-level schematic with estimated wire loads, through `signoff sim signoff/okeref.toml BENCH --corner CORNER` on the committed netlists. No block is drawn yet, so no figure is from an extracted layout, and the Verilog-A model does not exist yet.
+Every figure below comes from the transistor-level schematic with estimated wire loads, taken by `signoff run signoff/okeref.toml` as `.ci/run` calls it on a clean clone, with 30 fixed-seed mismatch samples a corner where the row asks for them. No block is drawn yet, so no figure is from an extracted layout, and the Verilog-A model does not exist yet.
 
-| Row | Limit | tt | slow_cold | fast_hot | Bench |
-|---|---|---|---|---|---|
-| function_tt, trimmed level, nominal devices | 1.000 V +-2 mV | 0.99971 V (code 35) | | | level |
-| function, trimmed level, nominal devices | 1.000 V +-2 mV | 0.99971 V | 0.99961 V (code 31) | 1.0003 V (code 38) | level |
-| level, 30 mismatch samples | 1.000 V +-2 mV | 0.99938 to 1.0005 V | see CI | see CI | level |
-| tc_nominal, box method after trim | at most 25 ppm/C (stretch) | 4.4 ppm/C | 17.2 ppm/C | 14.0 ppm/C | tc |
-| tc, 30 mismatch samples | at most 100 ppm/C | 3.5 to 54.3 ppm/C | see CI | see CI | tc |
-| noise, 10 Hz to 100 kHz into 20 pF | at most 60 uVrms | 34.5 uVrms | 29.9 uVrms | 38.4 uVrms | noise |
-| psrr at 1 kHz | at least 45 dB | 57.0 dB | 56.3 dB | 57.6 dB | psrr |
-| phase_margin, 5 / 20 / 50 pF | at least 50 deg | 110 / 100 / 84 deg | 118 / 108 / 92 deg | 103 / 92 / 76 deg | stability |
-| startup, 10 us / 1 ms ramp | within 1% after 50 us | 0.0042 / 0.00003% | 0.026 / 0.0003% | 0.0003 / 0.00001% | startup |
-| supply_current | at most 300 uA | 198 uA | 183 uA | 216 uA | startup |
-| trim_step | at most 1.5 mV | 1.455 mV | 1.462 mV | 1.448 mV | trim |
-| trim_down / trim_up | at least 45 mV | 45.8 / 45.8 mV | 46.1 / 46.1 mV | 45.6 / 45.6 mV | trim |
+| Row | Limit | Worst | Where | Range over corners and samples |
+|---|---|---|---|---|
+| function_tt, trimmed level, nominal devices | 1.000 V +-2 mV | 1.0001 V | tt | |
+| function, trimmed level, nominal devices | 1.000 V +-2 mV | 1.0007 V | fast_hot | 0.99995 to 1.0007 V |
+| level, every mismatch sample | 1.000 V +-2 mV | 1.0007 V | tt, sample 21 | 0.9993 to 1.0007 V |
+| tc, box method after trim, every sample | at most 100 ppm/C | 72.9 ppm/C | slow_cold, sample 4 | 3.6 to 72.9 ppm/C |
+| tc_nominal, nominal devices (stretch) | at most 25 ppm/C | 17.5 ppm/C | slow_cold | 4.9 to 17.5 ppm/C |
+| noise, 10 Hz to 100 kHz into 20 pF | at most 60 uVrms | 38.3 uVrms | fast_hot | 29.9 to 38.3 uVrms |
+| psrr at 1 kHz | at least 45 dB | 56.3 dB | slow_cold | 56.3 to 57.6 dB |
+| phase_margin, 5 to 50 pF | at least 50 deg | 75.6 deg | fast_hot, 50 pF | 75.6 to 118 deg |
+| startup, 10 us and 1 ms ramps | within 1% after 50 us | 0.027% | slow_cold, 10 us | 0 to 0.027% |
+| supply_current | at most 300 uA | 198 uA | tt | |
+| trim_step | at most 1.5 mV | 1.463 mV | slow_cold | 1.449 to 1.463 mV |
+| trim_down | at least 45 mV | 45.64 mV | fast_hot | 45.64 to 46.07 mV |
+| trim_up | at least 45 mV | 45.64 mV | fast_hot | 45.64 to 46.07 mV |
+| model_agreement | at most 1 mV | not measured | | the model is not built yet |
 
-The tc_nominal figure at tt (4.4 ppm/C) and the noise figure at tt (34.5 uVrms) come from `signoff sim signoff/okeref.toml tc --corner tt` and `signoff sim signoff/okeref.toml noise --corner tt`. The mismatch rows at the slow and fast corners are taken by the whole `signoff run`, whose table CI prints, and signoff/pending lists every row that is not met.
+At the typical corner with nominal devices, the trimmed temperature coefficient is 4.9 ppm/C and the output noise 34.5 uVrms, from the same run.
 
-The project's own rows hold I_op within 20 uA +-20% wherever a figure is taken, so a figure can never come from the zero or the unstable equilibrium of the self-biased loop, and the start-up bench holds every HBT's base-emitter voltage above -0.8 V and every sg13_hv gate-source voltage below 3.3 V through both ramps (worst seen: -0.72 V and 2.88 V).
+The project's own rows hold I_op within 20 uA +-20% wherever a figure is taken (18.0 to 21.8 uA seen), so a figure can never come from the zero or the unstable equilibrium of the self-biased loop. The start-up bench holds every HBT's base-emitter voltage above -0.8 V and every sg13_hv gate-source voltage below 3.3 V through both ramps (worst seen: -0.72 V and 2.88 V), and the trim bench proves that every code lands on its own tap.
 
 ## Ports
 
@@ -76,7 +78,7 @@ make        # trimmed level at the typical corner
 make test   # pytest, then signoff run signoff/okeref.toml, whole
 ```
 
-`.ci/run` installs what the tests use and calls `make test`.
+`.ci/run` installs what the tests use and calls `make test`. Its last whole run took 21 minutes on 8 cores, and the planted fault (a ladder segment one unit short) failed trim_step at every corner as it should.
 
 ## Documents
 
