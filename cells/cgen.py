@@ -53,10 +53,6 @@ def netlist():
         "",
         "* I_op cascode",
         f"xcascode iop vcn collector avss {CASCODE} ; holds the m-group collectors at the bias diode's V_BE, V_CB near zero",
-        "xwire_k k avss cparasitic c=20f",
-        "xwire_base base avss cparasitic c=5f",
-        "xwire_emitter emitter avss cparasitic c=10f",
-        "xwire_collector collector avss cparasitic c=10f",
         ".ends okeref_cgen",
         "",
     ]

@@ -16,5 +16,4 @@ xcompensator4 fb fb vout avss npn13G2 Nx=1 selft=0
 
 * reverse clamp across Q_C
 xclamp vout vout fb avss sg13_hv_nmos w=10u l=0.6u ; conducts once vout rises a threshold above fb, so the Q_C junction never reverses by 0.8 V
-xwire_bot bot avss cparasitic c=10f
 .ends okeref_comp

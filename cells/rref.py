@@ -8,8 +8,6 @@ MAIN_UNITS = 163
 SEGMENTS = 63
 UNITS_PER_SEGMENT = 4
 UNIT = "rppd w=2u l=2u"
-TAP_WIRE = "2f"
-MAIN_WIRE = "1f"
 
 
 def netlist():
@@ -23,15 +21,10 @@ def netlist():
     nodes = ["tap0", *(f"main{index}" for index in range(1, MAIN_UNITS)), "bot"]
     for index in range(MAIN_UNITS):
         lines.append(f"xmain{index + 1} {nodes[index]} {nodes[index + 1]} avss {UNIT}")
-    for index in range(1, MAIN_UNITS):
-        lines.append(f"xwire_main{index} main{index} avss cparasitic c={MAIN_WIRE}")
     lines += ["", f"* ladder, {SEGMENTS} segments of {UNITS_PER_SEGMENT} parallel units from tap0 up to tap{SEGMENTS}"]
     for segment in range(1, SEGMENTS + 1):
         for unit in range(1, UNITS_PER_SEGMENT + 1):
             lines.append(f"xseg{segment}_{unit} tap{segment} tap{segment - 1} avss {UNIT}")
-    lines += ["", "* tap wiring to the tree"]
-    for tap in range(SEGMENTS + 1):
-        lines.append(f"xwire_tap{tap} tap{tap} avss cparasitic c={TAP_WIRE}")
     lines += [".ends okeref_rref", ""]
     return "\n".join(lines)
 
