@@ -104,3 +104,28 @@ def write(layout, top, report):
     GDS.mkdir(parents=True, exist_ok=True)
     layout.write(str(GDS / f"{top.name}.gds"))
     (GDS / f"{top.name}.json").write_text(json.dumps(report, indent=1) + "\n")
+
+
+def connectivity(layout, top):
+    """Nets of the drawn metal, so that a script counts what it really wired and not what it meant to.
+
+    Returns probe(metal, x, y), the id of the net of that metal at (x, y) um, or None where there is none.
+    """
+    flat = db.Layout()
+    flat.assign(layout)
+    flat_top = flat.cell(top.name)
+    flat_top.flatten(-1, True)
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(flat, flat_top, []))
+    stack = ["Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3"]
+    layers = {name: extractor.make_layer(layer(flat, name), name) for name in stack}
+    for name in stack:
+        extractor.connect(layers[name])
+    for lower, upper in zip(stack, stack[1:]):
+        extractor.connect(layers[lower], layers[upper])
+    extractor.extract_netlist()
+
+    def probe(metal, x, y):
+        net = extractor.probe_net(layers[metal], db.DPoint(x, y))
+        return net.cluster_id if net else None
+
+    return probe
