@@ -15,6 +15,9 @@ GROUPS = {"A": "sensing", "B": "compensator", "D": "dummy"}
 CUT = 0.19
 CUT_PITCH = 0.41
 
+# npn13G2 with Nx=1 about its emitter: outer p+ ring, collector strip 1.01 to 1.25 and base strip -1.26 to -1.02 on Metal1
+RING_LEFT, RING_BOTTOM, RING_RIGHT, RING_TOP, RING_WIDTH = -3.15, -3.13, 3.15, 3.58, 0.5
+
 layout, top = kit.new_layout(CELL)
 
 
@@ -80,14 +83,16 @@ for device in devices:
 
 # avss mesh on the rings
 columns = len(ROW)
-array_left, array_right = -3.15, (columns - 1) * PITCH_X + 3.15
-array_bottom, array_top = -3.13, (ROWS - 1) * PITCH_Y + 3.58
+array_left, array_right = RING_LEFT, (columns - 1) * PITCH_X + RING_RIGHT
+array_bottom, array_top = RING_BOTTOM, (ROWS - 1) * PITCH_Y + RING_TOP
 for column in range(columns + 1):
-    x = column * PITCH_X - PITCH_X / 2
-    box("Metal1", max(x - 0.7, array_left), array_bottom, min(x + 0.7, array_right), array_top)
+    left = max(array_left, (column - 1) * PITCH_X + RING_RIGHT - RING_WIDTH)
+    right = min(array_right, column * PITCH_X + RING_LEFT + RING_WIDTH)
+    box("Metal1", left, array_bottom, right, array_top)
 for row in range(ROWS + 1):
-    y = row * PITCH_Y - PITCH_Y / 2 + 0.225
-    box("Metal1", array_left, max(y - 0.7, array_bottom), array_right, min(y + 0.7, array_top))
+    bottom = max(array_bottom, (row - 1) * PITCH_Y + RING_TOP - RING_WIDTH)
+    upper = min(array_top, row * PITCH_Y + RING_BOTTOM + RING_WIDTH)
+    box("Metal1", array_left, bottom, array_right, upper)
 
 # buses along the active row
 bus_left = array_left - 1.8
