@@ -1,8 +1,12 @@
 # Okeref
 CONFIG := signoff/okeref.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
+DRAWN := okeref_cgen okeref_comp okeref_rref
 
-.PHONY: all level netlists test pytest signoff pending clean
+.PHONY: all level netlists layout test pytest signoff pending clean
 
 all: level
 
@@ -26,13 +30,18 @@ benches/hazards.inc: benches/hazards.py $(wildcard cells/*.spice)
 benches/okeref_probed.inc: benches/probe.py cells/okeref.spice
 	$(PYTHON) benches/probe.py
 
-test: pytest signoff
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/okeref_%.gds: layout/%.py layout/kit.py cells/okeref_%.spice
+	$(KLAYOUT) layout/$*.py
+
+test: layout pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: pending
-	signoff run $(CONFIG)
+signoff: pending layout
+	@status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -1,7 +1,9 @@
 Okeref compensator, V_BE(Q_S) - V_BE(Q_C) from -40 to 85 C at 20 uA each
 xdut bot fb vout 0 okeref_comp
-ibot 0 bot dc 20u
-ifb 0 fb dc 20u
+* the mirror's two copies of I_op come from avdd
+vavdd avdd 0 {vdd}
+ibot avdd bot dc 20u
+ifb avdd fb dc 20u
 vvout vout 0 dc 1.0
 .save v(bot) v(fb)
 

@@ -2,33 +2,17 @@
 """Trimmed output level through the production trim procedure."""
 
 import sys
-from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-
-from ngspice_pipe import IOP, Ngspice, SimulationError, environment, iop_outside, iop_ua, write_deck  # noqa: E402
-from okeref.trim import CodeOutOfRange, LevelOutOfRange, TrimError, trim  # noqa: E402
+from ngspice_pipe import Ngspice, SimulationError, check_iop, environment, trim_part, write_deck
+from okeref.trim import CodeOutOfRange, TrimError
 
 
 def main():
     temperature = environment("SIGNOFF_TEMP")
     deck = write_deck("level", "Okeref trimmed level", ["vavdd avdd 0 {vdd}"])
-    currents = []
-    result = failure = None
-
     with Ngspice(deck) as spice:
-
-        def measure():
-            vout, iop = spice.operating_point(temperature, "v(vout)", IOP)
-            currents.append(iop_ua(iop))
-            return vout
-
-        try:
-            result = trim(measure, spice.apply)
-        except LevelOutOfRange as caught:
-            result = caught.result
-        except TrimError as caught:
-            failure = caught
+        result, currents, failure = trim_part(spice, temperature)
+        spice.print_aids()
 
     # figures first, then the verdict on the run
     if result:
@@ -40,9 +24,7 @@ def main():
     if currents:
         print(f"iop_ua = {currents[-1]:.4f}")
 
-    outside = iop_outside(currents)
-    if outside:
-        raise SimulationError(f"I_op of {outside[0]:.2f} uA lies outside 20 uA +-20%, so the loop is on a wrong operating point")
+    check_iop(currents)
     if failure:
         raise failure
 

@@ -4,22 +4,26 @@ import math
 import os
 import re
 import subprocess
+import sys
+from collections import Counter
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-IOP = "@n.xdut.xcgen.xcascode.nsg13_hv_nmos[ids]"
+sys.path.insert(0, str(ROOT))
+
+from okeref.trim import CodeOutOfRange, LevelOutOfRange, TrimError, trim  # noqa: E402
+
+# I_op in the mirror's input branch, two units in parallel
+IOP = ("@n.xdut.xmirror.xcascode_in1.nsg13_hv_pmos[ids]", "@n.xdut.xmirror.xcascode_in2.nsg13_hv_pmos[ids]")
 IOP_RANGE_UA = (16.0, 24.0)
 
 MARK = "@@ready"
 VALUE = re.compile(r"^(\S+) = (\S+)$")
 TEMPERATURE = re.compile(r"Doing analysis at TEMP = (\S+)")
-
 FAILURE = re.compile(r"\berror\b|aborted|interrupted|transient op started|no convergence|timestep too small", re.IGNORECASE)
 
-# At a few mismatch samples gmin and source stepping fail on singular rppd and HBT nodes,
-# and a second try with a shunt on every node converges. On the samples tried, a 100 TOhm
-# shunt moved the output by 0.6 uV, far below the figures it serves.
-SHUNTS = (None, "1e15", "1e14")
+# the last aid that ngspice announces before an operating point converges
+AIDS = (("source", "Starting source stepping"), ("gmin", "gmin stepping"))
 
 
 class SimulationError(RuntimeError):
@@ -33,7 +37,7 @@ def environment(name):
     return value
 
 
-def write_deck(name, title, lines, saves=("v(vout)", IOP)):
+def write_deck(name, title, lines, saves=("v(vout)",)):
     deck = Path(environment("SIGNOFF_DIR")) / f"{name}.sp"
     text = [
         title,
@@ -73,6 +77,7 @@ class Ngspice:
             text=True,
         )
         self.code = None
+        self.aids = Counter({"direct": 0, "gmin": 0, "source": 0})
 
         # A failed operating point would fall back on a transient one, which can leave the
         # self-biased loop anywhere. optran with a zero step turns that fallback off.
@@ -118,18 +123,15 @@ class Ngspice:
         return lines
 
     def solve(self, *commands):
-        """Run an analysis, trying the next convergence aid each time it fails."""
-        for shunt in SHUNTS:
-            aid = [f"option rshunt={shunt}"] if shunt else []
-            try:
-                return self.send("destroy all", *aid, *commands)
-            except SimulationError as error:
-                failure = error
-        raise failure
+        """Run an analysis from a fresh plot and count the aid its operating point needed."""
+        lines = self.send("destroy all", *commands)
+        text = "\n".join(lines)
+        self.aids[next((aid for aid, note in AIDS if note in text), "direct")] += 1
+        return lines
 
     def apply(self, code):
         if code != self.code:
-            self.send(f"alterparam code={code}", "reset")
+            self.send(f"alter vcode dc={code}")
             self.code = code
 
     def operating_point(self, temperature, *vectors):
@@ -163,11 +165,44 @@ class Ngspice:
         names = ["temperature", *vectors]
         return [[number(name, text) for text in column] for name, column in zip(names, columns)]
 
+    def print_aids(self):
+        for aid, count in self.aids.items():
+            print(f"aid_{aid} = {count}")
 
-def iop_ua(text):
-    return number(IOP, text) * 1e6
+
+def iop_ua(*texts):
+    return sum(number(name, text) for name, text in zip(IOP, texts)) * 1e6
 
 
 def iop_outside(values_ua):
     low, high = IOP_RANGE_UA
     return [value for value in values_ua if not low <= value <= high]
+
+
+def check_iop(values_ua, where=""):
+    outside = iop_outside(values_ua)
+    if outside:
+        raise SimulationError(f"I_op of {outside[0]:.2f} uA{where} lies outside 20 uA +-20%, so the loop is on a wrong operating point")
+
+
+def trim_part(spice, temperature):
+    """Production trim through ngspice at one temperature.
+
+    Returns the trim result (None where no code could be found), every I_op read on the way, and the
+    trim's own failure, so that a bench prints its figures before it judges the run.
+    """
+    currents = []
+
+    def measure():
+        vout, *iop = spice.operating_point(temperature, "v(vout)", *IOP)
+        currents.append(iop_ua(*iop))
+        return vout
+
+    try:
+        return trim(measure, spice.apply), currents, None
+    except LevelOutOfRange as caught:
+        return caught.result, currents, None
+    except CodeOutOfRange as caught:
+        return None, currents, caught
+    except TrimError as caught:
+        return None, currents, caught

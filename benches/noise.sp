@@ -4,7 +4,7 @@ vavdd avdd 0 dc {vdd} ac 1
 
 .control
 op
-let iop_ua = @n.xdut.xcgen.xcascode.nsg13_hv_nmos[ids]*1e6
+let iop_ua = (@n.xdut.xmirror.xcascode_in1.nsg13_hv_pmos[ids] + @n.xdut.xmirror.xcascode_in2.nsg13_hv_pmos[ids])*1e6
 let vout_v = v(vout)
 print iop_ua vout_v
 

@@ -5,8 +5,9 @@ xdut tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 t
 + tap48 tap49 tap50 tap51 tap52 tap53 tap54 tap55 tap56 tap57 tap58 tap59 tap60 tap61 tap62 tap63
 + bot 0 okeref_rref
 
-* the mirror's copy of I_op, and Q_S's base-emitter voltage under bot
-iref 0 tap63 dc 20u
+* the mirror's copy of I_op from avdd, and Q_S's base-emitter voltage under bot
+vavdd avdd 0 {vdd}
+iref avdd tap63 dc 20u
 vbot bot 0 dc 0.7
 
 .control

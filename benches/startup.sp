@@ -3,13 +3,13 @@ Okeref start-up from 0 V supply, code 32, 20 pF load
 .param tramp=10u
 .csparam tramp={tramp}
 vavdd avdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
-.save v(vout) i(vavdd) v(xdut.xstartup.start) @n.xdut.xcgen.xcascode.nsg13_hv_nmos[ids]
+.save v(vout) i(vavdd) v(xdut.xstartup.start)
 
 .control
 * running point at this corner and code
 op
 let vout_op = v(vout)
-let iop_op_ua = @n.xdut.xcgen.xcascode.nsg13_hv_nmos[ids]*1e6
+let iop_op_ua = (@n.xdut.xmirror.xcascode_in1.nsg13_hv_pmos[ids] + @n.xdut.xmirror.xcascode_in2.nsg13_hv_pmos[ids])*1e6
 print vout_op iop_op_ua
 set vout_running = "$&vout_op"
 
@@ -17,22 +17,25 @@ set vout_running = "$&vout_op"
 alter vavdd dc = 0
 let stop = tramp + 60u
 tran 50n $&stop
+let iop = @n.xdut.xmirror.xcascode_in1.nsg13_hv_pmos[ids] + @n.xdut.xmirror.xcascode_in2.nsg13_hv_pmos[ids]
 
 * settled value, supply current and I_op 50 us after the ramp
 let settled = tramp + 50u
 let window = tramp + 45u
 meas tran vout_end find v(vout) at=$&settled
-meas tran iop_end find @n.xdut.xcgen.xcascode.nsg13_hv_nmos[ids] at=$&settled
+meas tran iop_end find iop at=$&settled
 meas tran idd_avg avg i(vavdd) from=$&window to=$&settled
+meas tran vout_peak max v(vout)
 
 * I_op when the injector lets go for the last time
-meas tran iop_release find @n.xdut.xcgen.xcascode.nsg13_hv_nmos[ids] when v(xdut.xstartup.start)=0.3 fall=last
+meas tran iop_release find iop when v(xdut.xstartup.start)=0.3 fall=last
 
 let settle_pct = 100*abs(vout_end - $vout_running)/$vout_running
+let peak_pct = 100*(vout_peak - $vout_running)/$vout_running
 let idd_ua = -idd_avg*1e6
 let iop_ua = iop_end*1e6
 let iop_release_ua = iop_release*1e6
-print settle_pct idd_ua iop_ua iop_release_ua
+print settle_pct peak_pct idd_ua iop_ua iop_release_ua
 .endc
 .include hazards.inc
 .end

@@ -2,13 +2,10 @@
 """Box-method temperature coefficient after trim at 27 C and 3.3 V."""
 
 import sys
-from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-
-from ngspice_pipe import IOP, Ngspice, SimulationError, environment, iop_outside, iop_ua, number, write_deck  # noqa: E402
-from okeref.tcbox import TcBoxError, box_tc  # noqa: E402
-from okeref.trim import LevelOutOfRange, TrimError, trim  # noqa: E402
+from ngspice_pipe import IOP, Ngspice, SimulationError, check_iop, environment, number, trim_part, write_deck
+from okeref.tcbox import TcBoxError, box_tc
+from okeref.trim import TrimError
 
 TRIM_TEMPERATURE = 27
 TRIM_SUPPLY = 3.3
@@ -18,44 +15,31 @@ SWEEP = (85, -40, -5)
 def main():
     supply = number("SIGNOFF_VDD", environment("SIGNOFF_VDD"))
     lines = [f".param supply={TRIM_SUPPLY}", "vavdd avdd 0 {supply}"]
-    deck = write_deck("tc", "Okeref temperature coefficient", lines, saves=("v(vout)", IOP, "v(avdd)"))
-    currents = []
+    deck = write_deck("tc", "Okeref temperature coefficient", lines, saves=("v(vout)", "v(avdd)"))
 
     with Ngspice(deck) as spice:
-
-        def measure():
-            vout, iop = spice.operating_point(TRIM_TEMPERATURE, "v(vout)", IOP)
-            currents.append(iop_ua(iop))
-            return vout
-
-        try:
-            result = trim(measure, spice.apply)
-        except LevelOutOfRange as caught:
-            result = caught.result
-        except TrimError:
-            outside = iop_outside(currents)
-            if outside:
-                raise SimulationError(f"I_op of {outside[0]:.2f} uA at the trim lies outside 20 uA +-20%") from None
-            raise
+        result, currents, failure = trim_part(spice, TRIM_TEMPERATURE)
+        if failure:
+            check_iop(currents, " at the trim")
+            raise failure
 
         # Sweep from hot to cold. A sweep's first point starts from nothing, and that start
-        # failed at -40 C where it converges at 85 C.
+        # is slower and less sure at -40 C than at 85 C.
         spice.send(f"alter vavdd dc={supply}")
-        temperatures, vout, iop, avdd = spice.temperature_sweep(*SWEEP, "v(vout)", IOP, "v(avdd)")
+        temperatures, vout, *iop, avdd = spice.temperature_sweep(*SWEEP, "v(vout)", *IOP, "v(avdd)")
+        spice.print_aids()
     if any(abs(value - supply) > 1e-6 for value in avdd):
         raise SimulationError(f"the sweep ran at {avdd[0]} V, not at the corner's {supply} V")
 
-    temperatures, vout, iop = temperatures[::-1], vout[::-1], [value * 1e6 for value in iop[::-1]]
+    temperatures, vout = temperatures[::-1], vout[::-1]
+    iop = [(first + second) * 1e6 for first, second in zip(*iop)][::-1]
     print(f"tc_ppm = {box_tc(temperatures, vout):.3f}")
     print(f"code = {result.code}")
     print(f"vout_min_v = {min(vout):.6f}")
     print(f"vout_max_v = {max(vout):.6f}")
     print(f"iop_min_ua = {min(iop):.4f}")
     print(f"iop_max_ua = {max(iop):.4f}")
-
-    outside = iop_outside(currents + iop)
-    if outside:
-        raise SimulationError(f"I_op of {outside[0]:.2f} uA lies outside 20 uA +-20%, so the loop is on a wrong operating point")
+    check_iop(currents + iop)
 
 
 if __name__ == "__main__":

@@ -1,51 +1,30 @@
 Okeref trim ladder, every code at the corner's supply and temperature
 .include dut.inc
 vavdd avdd 0 {vdd}
-.save v(vout) v(xdut.inp) @n.xdut.xcgen.xcascode.nsg13_hv_nmos[ids]
+.save v(vout) v(xdut.inp)
 .save v(xdut.tap0) v(xdut.tap1) v(xdut.tap2) v(xdut.tap3) v(xdut.tap4) v(xdut.tap5) v(xdut.tap6) v(xdut.tap7) v(xdut.tap8) v(xdut.tap9) v(xdut.tap10) v(xdut.tap11) v(xdut.tap12) v(xdut.tap13) v(xdut.tap14) v(xdut.tap15) v(xdut.tap16) v(xdut.tap17) v(xdut.tap18) v(xdut.tap19) v(xdut.tap20) v(xdut.tap21) v(xdut.tap22) v(xdut.tap23) v(xdut.tap24) v(xdut.tap25) v(xdut.tap26) v(xdut.tap27) v(xdut.tap28) v(xdut.tap29) v(xdut.tap30) v(xdut.tap31) v(xdut.tap32) v(xdut.tap33) v(xdut.tap34) v(xdut.tap35) v(xdut.tap36) v(xdut.tap37) v(xdut.tap38) v(xdut.tap39) v(xdut.tap40) v(xdut.tap41) v(xdut.tap42) v(xdut.tap43) v(xdut.tap44) v(xdut.tap45) v(xdut.tap46) v(xdut.tap47) v(xdut.tap48) v(xdut.tap49) v(xdut.tap50) v(xdut.tap51) v(xdut.tap52) v(xdut.tap53) v(xdut.tap54) v(xdut.tap55) v(xdut.tap56) v(xdut.tap57) v(xdut.tap58) v(xdut.tap59) v(xdut.tap60) v(xdut.tap61) v(xdut.tap62) v(xdut.tap63)
 
-* The ladder, the selected tap and the tree's level lines get a first guess. Without it an operating
-* point can take minutes of gmin and source stepping, and some codes fail outright.
-.nodeset v(xdut.tap0)=1.66 v(xdut.tap63)=1.75 v(xdut.sel)={1.66+0.00147*code} v(xdut.inp)={1.66+0.00147*code}
-.nodeset v(xdut.xtree.vlog)={0.8*vdd}
-.nodeset v(xdut.xtree.code0)={bit0*0.8*vdd} v(xdut.xtree.code0_inverse)={(1-bit0)*0.8*vdd}
-.nodeset v(xdut.xtree.code1)={bit1*0.8*vdd} v(xdut.xtree.code1_inverse)={(1-bit1)*0.8*vdd}
-.nodeset v(xdut.xtree.code2)={bit2*0.8*vdd} v(xdut.xtree.code2_inverse)={(1-bit2)*0.8*vdd}
-.nodeset v(xdut.xtree.code3)={bit3*0.8*vdd} v(xdut.xtree.code3_inverse)={(1-bit3)*0.8*vdd}
-.nodeset v(xdut.xtree.code4)={bit4*0.8*vdd} v(xdut.xtree.code4_inverse)={(1-bit4)*0.8*vdd}
-.nodeset v(xdut.xtree.code5)={bit5*0.8*vdd} v(xdut.xtree.code5_inverse)={(1-bit5)*0.8*vdd}
-
 .control
-setplot const
-let vout_code = vector(64)
-let iop_code = vector(64)
-let wrong_taps = 0
-let failures = 0
-let n = 0
-
-* one operating point a code, the mismatch draw stays
-while n < 64
-  alterparam code = $&n
-  reset
-  op
-  let const.failures = const.failures + 1
-  if length(v(vout)) > 0
-    let const.failures = const.failures - 1
-    let const.vout_code[const.n] = v(vout)
-    let const.iop_code[const.n] = @n.xdut.xcgen.xcascode.nsg13_hv_nmos[ids]*1e6
-    let quarter_step = (v(xdut.tap63) - v(xdut.tap0))/(4*63)
-    if abs(v(xdut.inp) - v(xdut.tap$&n)) > quarter_step
-      let const.wrong_taps = const.wrong_taps + 1
-    end
-  end
-  let const.n = const.n + 1
-end
-
-* figures only when all 64 points were solved
-setplot const
-if failures > 0
-  echo trim: $&failures of 64 operating points failed, so no figure is printed
+* one DC sweep of the code, each code solved from the one before, the mismatch draw stays
+dc vcode 0 63 1
+let n = length(v(vout))
+if n <> 64
+  echo trim: the sweep solved $&n of 64 codes, so no figure is printed
 else
+  let vout_code = v(vout)
+  let iop_code = (@n.xdut.xmirror.xcascode_in1.nsg13_hv_pmos[ids] + @n.xdut.xmirror.xcascode_in2.nsg13_hv_pmos[ids])*1e6
+
+  * every code lands on its own tap, within a quarter step
+  let quarter_step = (v(xdut.tap63)[0] - v(xdut.tap0)[0])/(4*63)
+  let wrong_taps = 0
+  let code = 0
+  while code < 64
+    if abs(v(xdut.inp)[code] - v(xdut.tap$&code)[code]) > quarter_step
+      let wrong_taps = wrong_taps + 1
+    end
+    let code = code + 1
+  end
+
   let steps = vout_code[1,63] - vout_code[0,62]
   let step_max_mv = vecmax(abs(steps))*1000
   let centre = (vout_code[31] + vout_code[32])/2

@@ -20,8 +20,8 @@ LAYERS = {
     "NWell": (31, 0), "Substrate": (40, 0), "PolyRes": (128, 0),
 }
 
-# rppd as the schematic draws it, heads included: 260 ohm a square and 35 ohm um a head
-UNIT_OHMS = 260.0 * 2 / 2 + 2 * 35.0 / 2
+# rppd unit of 2 x 2 um with its heads, as the kit's model computes it (6 nm more width, 35 ohm um a head)
+UNIT_OHMS = 260.0 * 2.0 / 2.006 + 2 * 35.0 / 2.0
 
 
 class LayoutError(RuntimeError):
