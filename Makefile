@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 DRAWN := okeref_cgen okeref_comp okeref_rref
 
-.PHONY: all level netlists layout test pytest signoff pending clean
+.PHONY: all level netlists layout extracted test pytest signoff pending clean
 
 all: level
 
@@ -35,12 +35,19 @@ layout: $(DRAWN:%=build/gds/%.gds)
 build/gds/okeref_%.gds: layout/%.py layout/kit.py cells/okeref_%.spice
 	$(KLAYOUT) layout/$*.py
 
-test: layout pytest signoff
+# Magic's netlists of the drawn cells with HBTs, with the schematic's selft=0 on every one
+extracted: build/extracted/okeref_cgen.selft0.spice build/extracted/okeref_comp.selft0.spice
+
+build/extracted/okeref_%.selft0.spice: build/gds/okeref_%.gds cells/okeref_%.spice layout/selfheating.py
+	signoff extract signoff/okeref_$*.toml
+	$(PYTHON) layout/selfheating.py okeref_$*
+
+test: layout extracted pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: pending layout
+signoff: pending layout extracted
 	@status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || status=1; done; exit $$status
 
 pending:

@@ -7,6 +7,3 @@
 
 xdut avdd 0 trim0 trim1 trim2 trim3 trim4 trim5 vout okeref
 cload vout 0 {cload}
-
-* I_op is read in the mirror's input branch, which stays schematic when the core is drawn
-.save @n.xdut.xmirror.xcascode_in1.nsg13_hv_pmos[ids] @n.xdut.xmirror.xcascode_in2.nsg13_hv_pmos[ids]

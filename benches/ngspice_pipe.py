@@ -37,7 +37,7 @@ def environment(name):
     return value
 
 
-def write_deck(name, title, lines, saves=("v(vout)",)):
+def write_deck(name, title, lines, saves=("v(vout)", *IOP)):
     deck = Path(environment("SIGNOFF_DIR")) / f"{name}.sp"
     text = [
         title,

@@ -1,7 +1,7 @@
 Okeref supply rejection at 1 kHz, code 32, 20 pF load
 .include dut.inc
 vavdd avdd 0 dc {vdd} ac 1
-.save v(vout)
+.save v(vout) @n.xdut.xmirror.xcascode_in1.nsg13_hv_pmos[ids] @n.xdut.xmirror.xcascode_in2.nsg13_hv_pmos[ids]
 
 .control
 op

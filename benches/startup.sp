@@ -4,6 +4,7 @@ Okeref start-up from 0 V supply, code 32, 20 pF load
 .csparam tramp={tramp}
 vavdd avdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 .save v(vout) i(vavdd) v(xdut.xstartup.start)
+.save @n.xdut.xmirror.xcascode_in1.nsg13_hv_pmos[ids] @n.xdut.xmirror.xcascode_in2.nsg13_hv_pmos[ids]
 
 .control
 * running point at this corner and code
