@@ -48,8 +48,8 @@ def difference(positive, negative):
 
 
 def include(cells, top="okeref", instance="xdut"):
-    ports = cells[top][0]
-    nets = {port: f"{instance}.{port}" for port in ports}
+    # the decks wire okeref's pins to nets of the same names, and avss to ground
+    nets = {port: port for port in cells[top][0]}
     nets["avss"] = "0"
     found = sorted(set(voltages(cells, top, instance, nets)))
     if not any(kind == "hbt" for kind, *_ in found) or not any(kind == "mos" for kind, *_ in found):
