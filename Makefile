@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 DRAWN := okeref_cgen okeref_comp okeref_rref
 
-.PHONY: all level netlists layout extracted test pytest signoff pending clean
+.PHONY: all level netlists layout extracted pictures test pytest signoff pending clean
 
 all: level
 
@@ -34,6 +34,9 @@ layout: $(DRAWN:%=build/gds/%.gds)
 
 build/gds/okeref_%.gds: layout/%.py layout/kit.py cells/okeref_%.spice
 	$(KLAYOUT) layout/$*.py
+
+pictures: layout
+	$(KLAYOUT) layout/picture.py
 
 # Magic's netlists of the drawn cells with HBTs, with the schematic's selft=0 on every one
 extracted: build/extracted/okeref_cgen.selft0.spice build/extracted/okeref_comp.selft0.spice

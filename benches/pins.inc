@@ -1,6 +1,6 @@
 * Trim pins of Okeref from one code source, shared by the decks
 
-* trim code as one source, so that a DC sweep steps it from one solution to the next
+* trim code as one source, so that a bench changes it with alter and keeps its mismatch draw
 vcode code 0 {code}
 bbit0 bit0 0 v=floor(v(code)+0.5) - 2*floor((v(code)+0.5)/2)
 bbit1 bit1 0 v=floor((v(code)+0.5)/2) - 2*floor((v(code)+0.5)/4)

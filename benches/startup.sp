@@ -14,10 +14,15 @@ let iop_op_ua = (@n.xdut.xmirror.xcascode_in1.nsg13_hv_pmos[ids] + @n.xdut.xmirr
 print vout_op iop_op_ua
 set vout_running = "$&vout_op"
 
-* ramp from a solution at zero supply, not from the running point
+* Ramp from a solution at zero supply, not from the running point. The step is capped at 50 ns for
+* the 10 us ramp and at a two-thousandth of the 1 ms one, where 50 ns took five minutes a run.
 alter vavdd dc = 0
 let stop = tramp + 60u
-tran 50n $&stop
+let tstep = 50n
+if tramp/2000 > tstep
+  let tstep = tramp/2000
+end
+tran $&tstep $&stop
 let iop = @n.xdut.xmirror.xcascode_in1.nsg13_hv_pmos[ids] + @n.xdut.xmirror.xcascode_in2.nsg13_hv_pmos[ids]
 
 * settled value, supply current and I_op 50 us after the ramp

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work by reviewers who had no part in it, and reviewed a second time by reading the plan against the specification. Each finding below names its failing case, its severity, the fix taken into the design, and the test or run that covers it. Rows 12 and 13 come from the second reading.
+The plan was reviewed before design work by reviewers who had no part in it, and reviewed a second time by reading the plan against the specification. Each finding below names its failing case, its severity, the fix taken into the design, and the test or run that covers it. Rows 12 and 13 come from the second reading. Rows 14 to 24 come from a second review, of the layout and model plan together with the first cut, whose findings 12 to 22 they are in that order.
 
 .. list-table::
    :header-rows: 1
@@ -75,5 +75,60 @@ The plan was reviewed before design work by reviewers who had no part in it, and
    * - 13
      - Rows that the specification states on the extracted layout (tc, noise, psrr) can pass on the schematic if no bench uses the extracted netlists.
      - serious
-     - Not built yet. When the three cells are drawn, these benches build okeref with the extracted netlists of okeref_cgen, okeref_comp and okeref_rref, fail if one is missing, and label their figures as extracted. Until then the figures are schematic, and the item stays on the pending list.
-     - pending row layout
+     - The three cells are drawn. signoff/okeref.toml gives each a layout and an extracted netlist, so every bench of the whole reference, tc, noise and psrr among them, builds okeref with them and fails if one is missing.
+     - every bench of signoff/okeref.toml; the lvs and pex checks of the three analog configurations
+   * - 14
+     - Extraction is capacitance only, so the metal and via links between resistor units never reach a simulation. R_ks's 34 units spread among the generator's would carry about 7.4% of links, and the rows would still pass.
+     - serious
+     - Consecutive units of one resistor are adjacent and joined head to head on Metal1. Each layout script computes every chain's link resistance from its own geometry and the kit's sheet and via resistances, and writes it beside the GDS.
+     - tests/test_layout.py, test_chain_links_stay_under_a_thousandth
+   * - 15
+     - LVS merges series units within 1%, so one R'' or R_main unit strapped across matches, and the rows still pass.
+     - serious
+     - Each layout script counts the units of every chain on its own drawn nets and fails unless the counts equal the schematic's. The layout fault straps one R_main unit.
+     - the layout scripts in make layout; fault main_unit_strapped of signoff/okeref_rref.toml
+   * - 16
+     - The npn13G2 PCell's outer p+ ring has no contact, so a rule check that takes any p+ as a tie passes LU.b with the array's centre 22 to 30 um from a contacted tie.
+     - serious
+     - Every HBT ring is contacted to Metal1 on avss, and the project's own LU.b measurement counts only contacted p+ on the avss net.
+     - tests/test_rules.py (among its cases an HBT ring left bare), run on the three drawn cells
+   * - 17
+     - The kit's mismatch has no position term, so no row sees a placement that is not common-centroid.
+     - serious
+     - Each layout script writes every device's centre, group and array position. A test holds Q_D with the m-group, Q_S with Q_C, and R', R'' and R_ks each to one centroid within 0.1 um, with a device or dummy on all four sides of every active one.
+     - tests/test_layout.py, test_matched_sets_share_one_centroid and test_every_matched_device_is_surrounded
+   * - 18
+     - A noise current fed into the model's output impedance would be shaped by it and integrate to 200 to 300 uVrms, while model_agreement passes.
+     - serious
+     - The model's noise is a voltage source ahead of R_out and L_out, with a row on its integrated noise.
+     - not built yet, with the model; pending row model
+   * - 19
+     - The 1 ms start-up ramp stopped with "timestep too small" at Q_D near 1.05 V of supply at ff, -40 C and 3.6 V with bcs passives, and at ss MOS with bcs passives at -40 C and 3.0 V.
+     - serious
+     - CROSSING_FIX
+     - row startup_cold_fast and the corner ss_bcs_cold of signoff/okeref.toml; doc/crossings.rst
+   * - 20
+     - Extraction renumbers MOS devices, so I_op probes and hazard watches that name devices inside the drawn cells void their runs.
+     - minor
+     - Every bench reads I_op in the mirror's input branch, which stays schematic. The start-up bench watches every HBT's base-emitter and every sg13_hv device's gate-source voltage as node voltages, whose names extraction keeps.
+     - every bench on the extracted core; tests/test_generated.py for benches/hazards.inc
+   * - 21
+     - The planted ladder fault patches okeref_rref's schematic, which no longer drives a simulation once the cell is drawn, and it reruns the longest bench.
+     - minor
+     - The circuit fault now shrinks the buffer's Miller capacitor to a tenth, a lost digit in a block that stays schematic, and is caught by the short stability bench.
+     - fault miller_capacitor_digit_lost of signoff/okeref.toml
+   * - 22
+     - model_agreement sees the supply term only away from 3.3 V, and a model that follows the trim formula lands every sample within half a step.
+     - minor
+     - The comparison covers 3.0, 3.3 and 3.6 V and codes 0, the trimmed code and 63, with the code map from the transistor taps.
+     - not built yet, with the model; pending rows model and okeref:spec:model_agreement
+   * - 23
+     - During a 10 us ramp at tt the output follows the supply to 1.65 V before the buffer is biased, then falls and rises again.
+     - serious
+     - The buffer holds its output device's gate at avdd until its bias current is there, and the start-up bench prints the peak output.
+     - row startup_peak (at most 5% above the final value, both ramps, every corner)
+   * - 24
+     - The first cut's CI took about 230 core-minutes, past the 120-minute limit on a 2-core machine.
+     - serious
+     - Operating points start with gmin stepping on a 1 TOhm shunt with no retries, the trim bench steps its codes in one DC sweep, and the circuit fault aims at the short stability bench.
+     - the core-minutes of the whole .ci/run, from its own log, in the README

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while building the first cut, with its cause and the fix now in the design.
+Each entry is a failure met while building the design, with its cause and the fix now in it. The first entries come from the first cut, the later ones from drawing the core.
 
 First K_m leaves the output drifting upward
 -------------------------------------------
@@ -62,3 +62,28 @@ Whole sign-off over 30 minutes, trim failing at fast_hot
 --------------------------------------------------------
 
 The second whole run of CI took 31 minutes for the rows alone and 43 minutes with the planted fault, and the trim bench gave no figure at fast_hot. Every operating point of the whole circuit spent its direct first iterations in vain before dynamic gmin stepping converged, which took about 6 s of a trim code's 9 s. At fast_hot four of the 64 codes then also failed gmin and source stepping, and one of them failed the transient fallback too. The spice options now carry noopiter, so every operating point starts with gmin stepping. With it all 64 codes at fast_hot converge in gmin stepping, that trim run takes 4.6 minutes instead of about 13, a 30-sample level run at slow_cold 1.2 minutes instead of 2.2, and the figures are unchanged to the printed digits.
+
+Operating points that needed a shunt on retry
+---------------------------------------------
+
+The level and tc benches of the first cut retried a failed analysis with ``option rshunt=1e15``. A retry at tt, sample 15, of the tc bench showed why it was needed. The temperature sweep that follows the two trim operating points failed dynamic gmin, true gmin and source stepping with "singular matrix" at an internal node of one R_main unit (``xrref.xmain50.nr1#i2``), then at filter and R_main nodes, with r3_cmc's vmax warnings on the rail and filter strips. The same sweep passed when it was the first analysis of a fresh process, so the failure depended on the state that the earlier analyses left. Two things meet here. Newton iterates far from the solution put tens of volts across series rppd chains, where r3_cmc's conductance collapses and its internal nodes lose their only coupling, and the R_ref, tree and filter nodes form islands whose only DC path runs through devices that are off at such an iterate. The direct iteration from zero fails in a different way. The tree alone, with its vlog rail at 0 V and all six level inputs, gives NaN at the first iteration, and so does the whole circuit, with or without a shunt. The fix is in the options, where the cause lies. Every node has a 1 TOhm shunt (``rshunt=1e12``) in every bench, every operating point starts with gmin stepping (``noopiter``), and the retry is gone. The level and tc benches print the aids their analyses needed (``aid_direct``, ``aid_gmin``, ``aid_source``), and in the runs read so far every operating point converged in gmin stepping. The shunt draws about 1.7 pA from each of the 64 taps, which moves the untrimmed level by about 5 uV.
+
+Extracted netlists stall the operating points
+---------------------------------------------
+
+The first runs with the drawn cells stalled for minutes in gmin stepping, with "The temperature limiting function received NaN" from the npn13G2 thermal node. Magic's netlist gives every HBT as ``npn13g2 nx=1`` and drops the schematic's ``selft=0``, so self-heating came back with its thermal nodes. The models configuration therefore simulates the drawn okeref_cgen and okeref_comp from ``build/extracted/CELL.selft0.spice``, which is Magic's netlist from ``signoff extract`` with ``selft=0`` added to every npn13G2 line by layout/selfheating.py. signoff still matches that netlist against the schematic. The analog configurations of the drawn cells keep Magic's netlist as it is, with self-heating on, and their block benches converge with it. Magic also extracts every rppd body as a node of its own, connected only by its capacitance, and signoff ties each to ground with 1 POhm. With the 100 TOhm shunt of the first fix, the first point of a DC sweep then stalled on those nodes while an operating point of the same netlist converged in 8 s. The 1 TOhm shunt solves both. The analog configuration of okeref_cgen uses the KLU solver for the same reason, which the models configuration can't, because KLU breaks ``.noise``.
+
+Output follows the supply at power-up
+-------------------------------------
+
+During a 10 us ramp at tt the output rose to 1.65 V at 7.5 us, before the buffer was biased, because the output device's gate floated low while the first stage had no tail current. The buffer now holds that gate at avdd until its bias current is there. An NMOS at half the bias diode's size pulls a 2 MOhm resistor low while the bias flows, and a second NMOS and 2 MOhm resistor drive a small PMOS from avdd to the output device's gate while it does not. The start-up bench prints the peak output as peak_pct, and a project row holds it at most 5% above the final value. At tt the peak is now 0.0007% below the final value for the 10 us ramp and 0.09% above it for the 1 ms ramp, from ``signoff sim signoff/okeref.toml startup --corner tt`` on the extracted core. The two resistors draw about 1.7 uA at 3.3 V.
+
+Trim codes as one DC sweep
+--------------------------
+
+The trim bench now steps the code as one DC sweep of a source that drives the six pins through bit functions, so the circuit and its mismatch draw stay loaded. Each change of code still flips the level inputs' keepers, which are latches, and ngspice solves almost every new code through gmin stepping again (59 of 64 codes at tt). Two variants were tried and dropped. Finer steps of the sweep took longer, and 64 operating points changed by ``alter`` took about 7.5 s a code against about 5 s in the sweep. A sweep in Gray order, one pin a step, needed gmin stepping at fewer codes but lost the same crossing as below. The bench takes about 5 minutes a corner with the extracted core, against about 11 minutes for 64 operating points with a reset before each.
+
+Trim codes lost at sf, 85 C and 3.6 V
+-------------------------------------
+
+At the crossing of sf transistors, 85 C and 3.6 V (typical passives), the trim bench solved 56 of 64 codes and then failed dynamic gmin, true gmin and source stepping at code 56. A loop of separate operating points failed at 7 of the first 46 codes there, and a fresh process failed code 5 too, with the schematic core and without the buffer's hold devices alike, so the failure predates this step's changes. With ``gmin=1e-11`` that single code solved, to 11 uV of the default's figures at code 4, but the loop still lost 7 codes. Every other bench passed at that crossing. The failure is listed on signoff/pending, because no run shows whether the circuit lacks a DC solution there or ngspice fails to find it.
