@@ -105,7 +105,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
    * - 19
      - The 1 ms start-up ramp stopped with "timestep too small" at Q_D near 1.05 V of supply at ff, -40 C and 3.6 V with bcs passives, and at ss MOS with bcs passives at -40 C and 3.0 V.
      - serious
-     - CROSSING_FIX
+     - The loop started late in the cold, near 2.4 V of a 3.0 V ramp, and snapped on faster than the solver could follow at currents far below its 1 pA abstol. The start-up pull-up is four times stronger, so the loop starts by 1.8 V, and abstol is 10 fA. Both cold cases are kept in the configuration.
      - row startup_cold_fast and the corner ss_bcs_cold of signoff/okeref.toml; doc/crossings.rst
    * - 20
      - Extraction renumbers MOS devices, so I_op probes and hazard watches that name devices inside the drawn cells void their runs.

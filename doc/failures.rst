@@ -87,3 +87,8 @@ Trim codes lost at sf, 85 C and 3.6 V
 -------------------------------------
 
 At the crossing of sf transistors, 85 C and 3.6 V (typical passives), the trim bench solved 56 of 64 codes and then failed dynamic gmin, true gmin and source stepping at code 56. A loop of separate operating points failed at 7 of the first 46 codes there, and a fresh process failed code 5 too, with the schematic core and without the buffer's hold devices alike, so the failure predates this step's changes. With ``gmin=1e-11`` that single code solved, to 11 uV of the default's figures at code 4, but the loop still lost 7 codes. Every other bench passed at that crossing. The failure is listed on signoff/pending, because no run shows whether the circuit lacks a DC solution there or ngspice fails to find it.
+
+Late start of the loop in the cold
+----------------------------------
+
+The 1 ms start-up ramp stopped with "timestep too small" at an m-group HBT at the cold crossings. With the first cut's options the run at ff, -40 C and 3.6 V with bcs passives did not finish in 30 minutes. With the 1 TOhm shunt it finished, but other cold cases still failed once the ramp's step was raised from 50 ns to 500 ns: ff with bcs passives at -40 C and 3.0 V, fs at -40 C and 3.6 V, ff with wcs passives at -40 C and 3.6 V, and the CI corner slow_cold itself. A run that saved the core's nodes up to the failure at ff, bcs, -40 C and 3.0 V showed the cause. The injection was too weak in the cold, so node k crept up with the supply while Q_D and the m-group stayed off, the m-group emitter sat at about 1 mV, and the loop started only near 2.4 V, where it snapped on regeneratively within the failing step. The HBT currents before that lay at femtoamperes, far below ngspice's default abstol of 1 pA. Two changes mend it. The start-up pull-up is 10 um long instead of 40 um, so the injection starts the loop at 1.72 V at that crossing, and the pull-up's 1.6 uA is still sunk by the detector once running, with the injector at 13 pA (ff, bcs, 85 C). abstol is 10 fA. With both, all five cold cases passed the 1 ms ramp at a 500 ns step. Without the smaller abstol three of them still failed, and without the stronger pull-up the case at 3.0 V with bcs passives failed.
