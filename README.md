@@ -19,28 +19,54 @@ The reference is current-mode. A compensated npn13G2 current generator makes a c
 
 ## Results
 
-Every figure below comes from the transistor-level schematic with estimated wire loads, taken by `signoff run signoff/okeref.toml` as `.ci/run` calls it on a clean clone, with 30 fixed-seed mismatch samples a corner where the row asks for them. No block is drawn yet, so no figure is from an extracted layout, and the Verilog-A model does not exist yet.
+Every figure below comes from the last whole run of `.ci/run` on a clean clone (`signoff run` on the four configurations in signoff/). okeref_cgen, okeref_comp and okeref_rref are drawn, and every bench of the whole reference simulates their extracted netlists (capacitance only), while the mirror, bias, start-up, tree, filter and buffer stay schematic with estimated wire loads. signoff prints such rows as "met on the schematic", because six blocks have no layout. The level and tc rows draw 30 fixed-seed mismatch samples at each of tt, slow_cold and fast_hot, and every other row runs at those three corners and at slow_cold_fast_passives (ss transistors with bcs passives, -40 C, 3.0 V), a corner of the project's own. The Verilog-A model does not exist yet.
 
 | Row | Limit | Worst | Where | Range over corners and samples |
 |---|---|---|---|---|
-| function_tt, trimmed level, nominal devices | 1.000 V +-2 mV | 1.0001 V | tt | |
-| function, trimmed level, nominal devices | 1.000 V +-2 mV | 1.0007 V | fast_hot | 0.99995 to 1.0007 V |
-| level, every mismatch sample | 1.000 V +-2 mV | 1.0007 V | tt, sample 21 | 0.9993 to 1.0007 V |
-| tc, box method after trim, every sample | at most 100 ppm/C | 72.9 ppm/C | slow_cold, sample 4 | 3.6 to 72.9 ppm/C |
-| tc_nominal, nominal devices (stretch) | at most 25 ppm/C | 17.5 ppm/C | slow_cold | 4.9 to 17.5 ppm/C |
-| noise, 10 Hz to 100 kHz into 20 pF | at most 60 uVrms | 38.3 uVrms | fast_hot | 29.9 to 38.3 uVrms |
-| psrr at 1 kHz | at least 45 dB | 56.3 dB | slow_cold | 56.3 to 57.6 dB |
+| function_tt, trimmed level, nominal devices | 1.000 V +-2 mV | 1.00002 V | tt | |
+| function, trimmed level, nominal devices | 1.000 V +-2 mV | 1.00066 V | fast_hot | 0.99988 to 1.0007 V |
+| level, every mismatch sample | 1.000 V +-2 mV | 1.00074 V | fast_hot, sample 17 | 0.99929 to 1.0007 V |
+| tc, box method after trim, every sample (extracted) | at most 100 ppm/C | 65.4 ppm/C | slow_cold, sample 4 | 3.6 to 65.4 ppm/C |
+| tc_nominal, nominal devices (stretch, extracted) | at most 25 ppm/C | 17.5 ppm/C | slow_cold | 4.9 to 17.5 ppm/C |
+| noise, 10 Hz to 100 kHz into 20 pF (extracted) | at most 60 uVrms | 38.3 uVrms | fast_hot | 29.9 to 38.3 uVrms |
+| psrr at 1 kHz (extracted) | at least 45 dB | 56.3 dB | slow_cold | 56.3 to 58.6 dB |
 | phase_margin, 5 to 50 pF | at least 50 deg | 75.6 deg | fast_hot, 50 pF | 75.6 to 118 deg |
-| startup, 10 us and 1 ms ramps | within 1% after 50 us | 0.027% | slow_cold, 10 us | 0 to 0.027% |
-| supply_current | at most 300 uA | 198 uA | tt | |
-| trim_step | at most 1.5 mV | 1.463 mV | slow_cold | 1.449 to 1.463 mV |
+| startup, 10 us and 1 ms ramps | within 1% after 50 us | 0.019% | slow_cold, 10 us | 0.00002 to 0.019% |
+| supply_current | at most 300 uA | 201.6 uA | tt | |
+| trim_step | at most 1.5 mV | 1.463 mV | slow_cold | 1.452 to 1.463 mV |
 | trim_down | at least 45 mV | 45.64 mV | fast_hot | 45.64 to 46.07 mV |
-| trim_up | at least 45 mV | 45.64 mV | fast_hot | 45.64 to 46.07 mV |
+| trim_up | at least 45 mV | 45.63 mV | fast_hot | 45.63 to 46.07 mV |
 | model_agreement | at most 1 mV | not measured | | the model is not built yet |
 
-At the typical corner with nominal devices, the trimmed temperature coefficient is 4.9 ppm/C and the output noise 34.5 uVrms, from the same run.
+The project's own rows hold I_op within 20 uA +-20% wherever a figure is taken (17.9 to 21.9 uA seen), so no figure comes from the zero or the unstable equilibrium of the self-biased loop. The output never rises more than 5% above its final value during either ramp (worst 0.094% above, tt, 1 ms), the 1 ms ramp settles at ff, -40 C and 3.6 V with bcs passives too (startup_fast_cold, 0.00007%), every HBT's base-emitter voltage stays above -0.8 V (worst -0.41 V) and every sg13_hv gate-source voltage below 3.3 V (worst 2.88 V), and the trim bench proves that every code lands on its own tap. The level and tc benches print the aid each operating point needed. In that run all 470 of them converged in gmin stepping, none needed source stepping, and no bench retries an analysis.
 
-The project's own rows hold I_op within 20 uA +-20% wherever a figure is taken (18.0 to 21.8 uA seen), so a figure can never come from the zero or the unstable equilibrium of the self-biased loop. The start-up bench holds every HBT's base-emitter voltage above -0.8 V and every sg13_hv gate-source voltage below 3.3 V through both ramps (worst seen: -0.72 V and 2.88 V), and the trim bench proves that every code lands on its own tap.
+## Drawn cells
+
+Each drawn cell has a configuration of kind analog with its locked limits, which runs the kit's DRC deck, Magic's extraction and Netgen's match against the schematic, and one row on the block alone. All three passed in the same run (SIGNOFF PASS). The block rows simulate Magic's netlist as it is, with self-heating on.
+
+| Cell | Area (lvs figure) | Layout | Block row | Worst |
+|---|---|---|---|---|
+| okeref_cgen | 9663 um2 (90 x 107 um) | 9 x 9 HBT array with Q_D's 8 around a centre dummy and the m-group's 40 around them, 30 x 9 rppd array with a dummy ring, I_op cascode among dummy NMOS | cgen_tc, at most 100 ppm/C, 30 samples | 62.1 ppm/C (slow_cold, sample 27) |
+| okeref_comp | 1835 um2 (74 x 25 um) | one row A B B A A B B A of Q_S and Q_C between dummies, dummy rows above and below, the clamp beside it | comp_tc, at most 100 ppm/C, 30 samples | 19.9 ppm/C (fast_hot, sample 5) |
+| okeref_rref | 6549 um2 (61 x 107 um) | 20 x 26 array of the 2 x 2 um unit, R_main around three bands of ladder segments, a dummy ring, every tap on Metal2 at the east edge | rref_step, at most 1.5 mV | 1.4631 mV (every corner) |
+
+Each layout script checks what a capacitance-only extraction can't show and writes it beside the GDS in build/gds/CELL.json. It counts the units of every chain on its own drawn nets and stops unless the counts equal the schematic's, and tests/test_layout.py holds every chain's links under 0.1% of the chain and every matched set to one centroid with a neighbour on all four sides of each active device. layout/rules.py measures LU.b and the wide-metal spacing rules on the three cells (no violation), counting only contacted p+ on avss as a tie, and tests/test_rules.py shows it on small layouts that break and keep each rule. doc/okeref_cgen.png, doc/okeref_comp.png and doc/okeref_rref.png are written from the GDS by `make pictures`.
+
+| Chain | Units | Links | Share of the chain |
+|---|---|---|---|
+| R' (okeref_cgen) | 24 + 4 in parallel | 3.61 Ohm | 0.051% |
+| R'' (okeref_cgen) | 126 | 10.72 Ohm | 0.029% |
+| R_ks (okeref_cgen) | 34 | 6.41 Ohm | 0.064% |
+| R_main (okeref_rref) | 163 | 24.07 Ohm | 0.050% |
+| ladder (okeref_rref) | 63 x 4 | 3.30 Ohm | 0.071% |
+
+Q_D and the m-group, R', R'' and R_ks, and Q_S and Q_C each share one centroid exactly. R_main's centroid lies 0.64 um from the ladder's, which no ratio needs. The whole-reference benches simulate okeref_cgen and okeref_comp from Magic's netlist with the schematic's selft=0 added to every npn13G2 (`make extracted`, layout/selfheating.py), because the HBT thermal nodes stalled the operating points (doc/failures.rst).
+
+Two planted faults were caught in that run. A Miller capacitor a tenth of its size in the buffer fails phase_margin, and one R_main unit strapped across in layout/rref.py stops that script's count, which LVS can't see.
+
+## Crossings
+
+Every block's shortest bench ran once outside CI at the crossings of the specification's ranges, from benches/crossings.toml. doc/crossings.rst gives the table with the command of each line. The cases that failed were mended and kept as a corner and a row of signoff/okeref.toml, except the trim bench at sf, 85 C and 3.6 V, which stays on signoff/pending.
 
 ## Ports
 
@@ -55,12 +81,12 @@ The blocks follow the plan with three changes of port. The mirror biases its own
 | Cell | Ports | Netlist |
 |---|---|---|
 | okeref | avdd avss trim0..trim5 vout | hand-written, wiring only |
-| okeref_cgen | k iop vcn avss | generated by cells/cgen.py |
+| okeref_cgen | k iop vcn avss | generated by cells/cgen.py, drawn by layout/cgen.py |
 | okeref_mirror | avdd avss iop k rtop comp bias buf sense | hand-written |
 | okeref_bias | vcn avss | hand-written |
 | okeref_startup | avdd avss sense inj | hand-written |
-| okeref_rref | tap0..tap63 bot avss | generated by cells/rref.py |
-| okeref_comp | bot fb vout avss | hand-written |
+| okeref_rref | tap0..tap63 bot avss | generated by cells/rref.py, drawn by layout/rref.py |
+| okeref_comp | bot fb vout avss | hand-written, drawn by layout/comp.py |
 | okeref_tree | tap0..tap63 trim0..trim5 sel avdd avss | generated by cells/tree.py |
 | okeref_filter | sel inp avss | hand-written |
 | okeref_buffer | inp fb vout bias avdd avss | hand-written |
@@ -71,15 +97,18 @@ The production procedure (okeref/trim.py) measures the output at code 32, comput
 
 ## Set-up
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), Python 3 with pytest, GNU make, and `signoff`, the project's sign-off tool, which is required: it runs every bench at the three corners, draws the mismatch samples and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. Today the verdict is SIGNOFF OPEN, with every open item in signoff/pending.
+The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk) with its KLayout PCells, KLayout, Magic and Netgen, Python 3 with pytest and the klayout module, GNU make, and `signoff`, the project's sign-off tool, which is required. It runs every bench at the corners, draws the mismatch samples, runs DRC, LVS and extraction on the drawn cells and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. Today the verdict of signoff/okeref.toml is SIGNOFF OPEN, with every open item in signoff/pending, and the three analog configurations end in SIGNOFF PASS.
 
 ```
-make        # trimmed level at the typical corner
-make test   # pytest, then signoff run signoff/okeref.toml, whole
+make            # trimmed level at the typical corner
+make layout     # build/gds/CELL.gds and CELL.json of the three drawn cells
+make extracted  # Magic's netlists of the drawn cells with HBTs, with selft=0
+make pictures   # doc/CELL.png from the GDS
+make test       # layout, extraction, pytest, then signoff run on every configuration in signoff/
 ```
 
-`.ci/run` installs what the tests use and calls `make test`. Its last whole run took 21 minutes on 8 cores, and the planted fault (a ladder segment one unit short) failed trim_step at every corner as it should.
+`.ci/run` installs what the tests use and calls `make test`, and prints its wall time and the processor time of everything it ran. Its last whole run took 25 minutes on 8 cores, which it shared with another job for most of that time, and 130 core-minutes, so a 2-core machine needs about 65 minutes. The benches of signoff/okeref.toml took, in minutes of run time summed over their runs: tc 55 (94 runs), trim 32 (4 runs of 64 codes), level 29 (94 runs), start-up 13 (10 runs), stability 7, noise 1 and psrr 1. The planted faults took 1 minute and the three analog configurations under 2 minutes together, their DRC about 6 s a cell.
 
 ## Documents
 
-doc/design_review.rst keeps the review's findings with the run that covers each, and doc/failures.rst keeps every design failure met so far with its cause and fix.
+doc/design_review.rst keeps the review's findings with the run that covers each, doc/failures.rst keeps every design failure met so far with its cause and fix, and doc/crossings.rst the runs at the crossings of the specification's ranges.
