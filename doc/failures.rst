@@ -66,7 +66,7 @@ The second whole run of CI took 31 minutes for the rows alone and 43 minutes wit
 Operating points that needed a shunt on retry
 ---------------------------------------------
 
-The level and tc benches of the first cut retried a failed analysis with ``option rshunt=1e15``. A retry at tt, sample 15, of the tc bench showed why it was needed. The temperature sweep that follows the two trim operating points failed dynamic gmin, true gmin and source stepping with "singular matrix" at an internal node of one R_main unit (``xrref.xmain50.nr1#i2``), then at filter and R_main nodes, with r3_cmc's vmax warnings on the rail and filter strips. The same sweep passed when it was the first analysis of a fresh process, so the failure depended on the state that the earlier analyses left. Two things meet here. Newton iterates far from the solution put tens of volts across series rppd chains, where r3_cmc's conductance collapses and its internal nodes lose their only coupling, and the R_ref, tree and filter nodes form islands whose only DC path runs through devices that are off at such an iterate. The direct iteration from zero fails in a different way. The tree alone, with its vlog rail at 0 V and all six level inputs, gives NaN at the first iteration, and so does the whole circuit, with or without a shunt. The fix is in the options, where the cause lies. Every node has a 1 TOhm shunt (``rshunt=1e12``) in every bench, every operating point starts with gmin stepping (``noopiter``), and the retry is gone. The level and tc benches print the aids their analyses needed (``aid_direct``, ``aid_gmin``, ``aid_source``), and in the runs read so far every operating point converged in gmin stepping. The shunt draws about 1.7 pA from each of the 64 taps, which moves the untrimmed level by about 5 uV.
+The level and tc benches of the first cut retried a failed analysis with ``option rshunt=1e15``. A retry at tt, sample 15, of the tc bench showed why it was needed. The temperature sweep that follows the two trim operating points failed dynamic gmin, true gmin and source stepping with "singular matrix" at an internal node of one R_main unit (``xrref.xmain50.nr1#i2``), then at filter and R_main nodes, with r3_cmc's vmax warnings on the rail and filter strips. The same sweep passed when it was the first analysis of a fresh process, so the failure depended on the state that the earlier analyses left. Two things meet here. Newton iterates far from the solution put tens of volts across series rppd chains, where r3_cmc's conductance collapses and its internal nodes lose their only coupling, and the R_ref, tree and filter nodes form islands whose only DC path runs through devices that are off at such an iterate. The direct iteration from zero fails in a different way. The tree alone, with its vlog rail at 0 V and all six level inputs, gives NaN at the first iteration, and so does the whole circuit, with or without a shunt. The fix is in the options, where the cause lies. Every node has a 1 TOhm shunt (``rshunt=1e12``) in every bench, every operating point starts with gmin stepping (``noopiter``), and the retry is gone. The level and tc benches print the aids their analyses needed (``aid_direct``, ``aid_gmin``, ``aid_source``), and in the runs read so far every operating point converged in gmin stepping. The shunt draws current from every node of R_ref, the internal nodes of its rppd units and the extracted body nodes among them. At sf, 85 C and 3.6 V a 100 GOhm shunt moved the ladder by 0.48 mV against a run with 1 TOhm and gmin=1e-11, so the 1 TOhm shunt moves the untrimmed level by about 50 uV, which the trim takes out.
 
 Extracted netlists stall the operating points
 ---------------------------------------------
