@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from okeref.trim import CodeOutOfRange, LevelOutOfRange, TrimError, trim  # noqa: E402
+from okeref.trim import LevelOutOfRange, TrimError, trim  # noqa: E402
 
 # I_op in the mirror's input branch, two units in parallel
 IOP = ("@n.xdut.xmirror.xcascode_in1.nsg13_hv_pmos[ids]", "@n.xdut.xmirror.xcascode_in2.nsg13_hv_pmos[ids]")
@@ -202,7 +202,5 @@ def trim_part(spice, temperature):
         return trim(measure, spice.apply), currents, None
     except LevelOutOfRange as caught:
         return caught.result, currents, None
-    except CodeOutOfRange as caught:
-        return None, currents, caught
     except TrimError as caught:
         return None, currents, caught

@@ -65,8 +65,8 @@ The plan was reviewed before design work by reviewers who had no part in it, and
    * - 11
      - A 1 ms ramp simulated with a tstep under about 5 ns would cap ngspice's step and blow the CI time.
      - minor
-     - tstep of 50 ns for both ramps.
-     - CI wall time, printed by .ci/run
+     - tstep of 50 ns for the 10 us ramp and 500 ns for the 1 ms ramp, which the cold start needs no finer once the loop starts early (row 19).
+     - CI wall and processor time, printed by .ci/run; rows startup and startup_fast_cold
    * - 12
      - The start-up row measured against the end of its own transient would pass a circuit that settles on the wrong equilibrium (I_op near 5 uA, vout near 0.25 V).
      - serious
@@ -106,7 +106,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - The 1 ms start-up ramp stopped with "timestep too small" at Q_D near 1.05 V of supply at ff, -40 C and 3.6 V with bcs passives, and at ss MOS with bcs passives at -40 C and 3.0 V.
      - serious
      - The loop started late in the cold, near 2.4 V of a 3.0 V ramp, and snapped on faster than the solver could follow at currents far below its 1 pA abstol. The start-up pull-up is four times stronger, so the loop starts by 1.8 V, and abstol is 10 fA. Both cold cases are kept in the configuration.
-     - row startup_cold_fast and the corner ss_bcs_cold of signoff/okeref.toml; doc/crossings.rst
+     - row startup_fast_cold and the corner slow_cold_fast_passives of signoff/okeref.toml; doc/crossings.rst
    * - 20
      - Extraction renumbers MOS devices, so I_op probes and hazard watches that name devices inside the drawn cells void their runs.
      - minor
