@@ -107,7 +107,7 @@ make pictures   # doc/CELL.png from the GDS
 make test       # layout, extraction, pytest, then signoff run on every configuration in signoff/
 ```
 
-`.ci/run` installs what the tests use, calls `make test`, and prints its wall time and the processor time of everything it ran. Its last whole run on a clean clone took 22 minutes on 8 cores and 129 core-minutes, so a 2-core machine needs about 65 minutes. That processor time is the user and system time that bash's `time` gave for the run, because the line that `.ci/run` prints for it read 0.0 there (it took `times` in a pipeline) and was mended after that run. The benches of signoff/okeref.toml took, in minutes of run time summed over their runs: tc 45 (94 runs), trim 32 (4 runs of 64 codes), level 24 (94 runs), start-up 10 (10 runs), stability 5, noise 1 and psrr 1. The planted faults took 1 minute and the three analog configurations under 2 minutes together, their DRC about 6 s a cell.
+`.ci/run` installs what the tests use, calls `make test`, and prints its wall time and the processor time of everything it ran, the package installs included. Its last whole run on a clean clone took 23 minutes on 8 cores and 135.8 core-minutes, so a 2-core machine needs about 70 minutes. The benches of signoff/okeref.toml took, in minutes of run time summed over their runs: tc 45 (94 runs), trim 35 (4 runs of 64 codes), level 28 (94 runs), start-up 9 (10 runs), stability 5, noise 1 and psrr 1. The planted faults took 1 minute and the three analog configurations under 2 minutes together, their DRC about 6 s a cell.
 
 ## Documents
 
