@@ -10,6 +10,8 @@ from okeref.trim import (
     LevelOutOfRange,
     MissingReading,
     code_for,
+    off_target,
+    pin_levels,
     reading,
     trim,
 )
@@ -115,6 +117,40 @@ def test_final_reading_off_target_fails():
         trim(part.measure, part.apply)
     assert caught.value.result.code == 25
     assert caught.value.result.vout == pytest.approx(1.0025)
+
+
+# With no offset c = round(684 / V_32 - 652), halves rounded up.
+# Code 0 holds while 684 / V_32 - 652 >= -0.5, so up to V_32 = 684 / 651.5 = 1.049885 V.
+# Code 63 holds while 684 / V_32 - 652 < 63.5, so down to V_32 = 684 / 715.5 = 0.955975 V, not included.
+# 684 / 1.0498 - 652 = -0.447 gives code 0 and 684 / 1.0499 - 652 = -0.509 lies beyond.
+# 684 / 0.9560 - 652 = 63.481 gives code 63 and 684 / 0.9559 - 652 = 63.556 lies beyond.
+@pytest.mark.parametrize(("value", "code"), [(1.0498, 0), (0.9560, 63)])
+def test_reading_at_end_of_range(value, code):
+    assert code_for(value) == code
+
+
+@pytest.mark.parametrize("value", [1.0499, 0.9559])
+def test_reading_just_beyond_range_fails(value):
+    part = LadderPart(1.0, readings=[value, 1.0])
+    with pytest.raises(CodeOutOfRange):
+        trim(part.measure, part.apply)
+    assert part.applied == [32]
+
+
+def test_final_reading_at_window_edge_passes():
+    for value in (1.002, 0.998):
+        part = LadderPart(1.010, readings=[1.010, value])
+        assert trim(part.measure, part.apply).vout == pytest.approx(value)
+
+
+@pytest.mark.parametrize(("value", "fails"), [(1.002, False), (0.998, False), (1.0021, True), (0.9979, True), (1.0, False)])
+def test_window(value, fails):
+    assert off_target(value) is fails
+
+
+@pytest.mark.parametrize(("code", "levels"), [(25, [1, 0, 0, 1, 1, 0]), (0, [0] * 6), (63, [1] * 6), (32, [0, 0, 0, 0, 0, 1])])
+def test_pin_levels_lsb_first(code, levels):
+    assert pin_levels(code) == levels
 
 
 def test_codes_stay_in_range():

@@ -95,6 +95,23 @@ The blocks follow the plan with three changes of port. The mirror biases its own
 
 The production procedure (okeref/trim.py) measures the output at code 32, computes c = round((652 + 32) (1.000 - V_off) / (V_32 - V_off) - 652), applies it and measures again. It refuses a missing, garbled or out-of-range reading and never returns a code outside 0 to 63. The level and tc benches run that same code against ngspice, one process per run so that the mismatch draw stays fixed between the two readings.
 
+A tester runs it at the insertion in two calls of `python3 -m okeref.trim` and applies the code between them. A reading is a voltage given as the argument, with or without a trailing V, or `-` to take it from standard input, such as a meter's `+1.01000000E+00`. Each call prints `name = value` lines on standard output.
+
+| Call | Prints |
+|---|---|
+| `python3 -m okeref.trim code V_32 [--offset V_off]` | `code = c`, then `trim0 = b` to `trim5 = b` with trim0 the LSB, 1 for avdd and 0 for avss |
+| `python3 -m okeref.trim verify c V` | `code = c`, `vout = V`, and `result = pass` or `result = fail` against 1.000 V +-2 mV |
+
+V_off defaults to 0, as in the benches. With it, a reading at code 32 above 0.95598 V and up to 1.04988 V gives a code from 63 down to 0.
+
+| Exit | Meaning |
+|---|---|
+| 0 | the code is printed, or the part passes |
+| 3 | refused, for a missing, garbled or out-of-reach reading, an unusable offset, or a code outside 0 to 63, with nothing on standard output |
+| 4 | the part fails the verify |
+
+Exits 3 and 4 each print one line on standard error. Python keeps 1 for a crash and 2 for a malformed command line, so neither reads as a result.
+
 ## Set-up
 
 The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk) with its KLayout PCells, KLayout, Magic and Netgen, Python 3 with pytest and the klayout module, GNU make, and `signoff`, the project's sign-off tool, which is required. It runs every bench at the corners, draws the mismatch samples, runs DRC, LVS and extraction on the drawn cells and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. Today the verdict of signoff/okeref.toml is SIGNOFF OPEN, with every open item in signoff/pending, and the three analog configurations end in SIGNOFF PASS.
