@@ -19,7 +19,7 @@ The reference is current-mode. A compensated npn13G2 current generator makes a c
 
 ## Results
 
-Every figure below comes from the last whole run of `.ci/run` on a clean clone (`signoff run` on the four configurations in signoff/). okeref_cgen, okeref_comp and okeref_rref are drawn, and every bench of the whole reference simulates their extracted netlists (capacitance only), while the mirror, bias, start-up, tree, filter and buffer stay schematic with estimated wire loads. signoff prints such rows as "met on the schematic", because six blocks have no layout. The level and tc rows draw 30 fixed-seed mismatch samples at each of tt, slow_cold and fast_hot, and every other row runs at those three corners and at slow_cold_fast_passives (ss transistors with bcs passives, -40 C, 3.0 V), a corner of the project's own. The Verilog-A model does not exist yet.
+Every figure below comes from the last whole run of `.ci/run` on a clean clone (`signoff run` on the four configurations in signoff/). okeref_cgen, okeref_comp and okeref_rref are drawn, and every bench of the whole reference simulates their extracted netlists (capacitance only), while the mirror, bias, start-up, tree, filter and buffer stay schematic with estimated wire loads. signoff prints such rows as "met on the schematic", because six blocks have no layout. The level and tc rows draw 30 fixed-seed mismatch samples at each of tt, slow_cold and fast_hot, and every other row runs at those three corners and at slow_cold_fast_passives (ss transistors with bcs passives, -40 C, 3.0 V), a corner of the project's own. The Verilog-A model is written, but the model bench that fits it is not, so model_agreement has no figure yet.
 
 | Row | Limit | Worst | Where | Range over corners and samples |
 |---|---|---|---|---|
@@ -36,7 +36,7 @@ Every figure below comes from the last whole run of `.ci/run` on a clean clone (
 | trim_step | at most 1.5 mV | 1.463 mV | slow_cold | 1.452 to 1.463 mV |
 | trim_down | at least 45 mV | 45.64 mV | fast_hot | 45.64 to 46.07 mV |
 | trim_up | at least 45 mV | 45.63 mV | fast_hot | 45.63 to 46.07 mV |
-| model_agreement | at most 1 mV | not measured | | the model is not built yet |
+| model_agreement | at most 1 mV | not measured | | the model bench is not built yet |
 
 The project's own rows hold I_op within 20 uA +-20% wherever a figure is taken (17.9 to 21.9 uA seen), so no figure comes from the zero or the unstable equilibrium of the self-biased loop. The output never rises more than 5% above its final value during either ramp (worst 0.094% above, tt, 1 ms), the 1 ms ramp settles at ff, -40 C and 3.6 V with bcs passives too (startup_fast_cold, 0.00007%), every HBT's base-emitter voltage stays above -0.8 V (worst -0.41 V) and every sg13_hv gate-source voltage below 3.3 V (worst 2.88 V), and the trim bench proves that every code lands on its own tap. The level and tc benches print the aid each operating point needed. In that run all 470 of them converged in gmin stepping, none needed source stepping, and no bench retries an analysis.
 
@@ -68,6 +68,24 @@ Two planted faults were caught in that run. A Miller capacitor a tenth of its si
 
 Every block's shortest bench ran once outside CI at the crossings of the specification's ranges, from benches/crossings.toml. doc/crossings.rst gives the table with the command of each line. The cases that failed were mended and kept as a corner and a row of signoff/okeref.toml, except the trim bench at sf, 85 C and 3.6 V, which stays on signoff/pending.
 
+## Model
+
+models/okeref.va is a Verilog-A model of the whole macro for chip-level decks, one module `okeref` with the macro's pins in the macro's order, avdd avss trim0..trim5 vout. With t = T - 27 C and c the code read from the trim pins against half the supply, it gives V_out = V_N(t) (1 + gain_shift + slope_shift t) (n_0 + c) / (n_0 + 32) (1 + s_dd (V_DD - 3.3 V)) + V_off(t) + offset_shift, where V_N(t) = vn_0 + vn_1 t + vn_2 t^2 + vn_3 t^3 and V_off(t) = voff_0 + voff_1 t + voff_2 t^2. The level drives vout through r_out in series with l_out, and a noise source filtered by one pole sits in series with the level, ahead of both. The supply draws idd, and the output falls smoothly to zero below vdd_on. The model is continuous-time only, so OpenVAF compiles it correctly and ngspice runs it in DC, AC, noise and transient analyses.
+
+| Parameters | Units | Meaning |
+|---|---|---|
+| vn_0, vn_1, vn_2, vn_3 | V, V/K, V/K^2, V/K^3 | level at code 32, V_N(t) |
+| voff_0, voff_1, voff_2 | V, V/K, V/K^2 | offset of the compensator and buffer, V_off(t) |
+| n_0 | segments | R_main in ladder segments |
+| s_dd | 1/V | line sensitivity about 3.3 V |
+| r_out, l_out | Ohm, H | output impedance, in series |
+| noise_white, noise_flicker, noise_pole | V/sqrt(Hz), V/sqrt(Hz) at 1 Hz, Hz | noise densities and the pole they pass through |
+| idd, vdd_on | A, V | supply current, and the supply at which the output reaches half its level |
+| gain_shift, slope_shift, offset_shift | 1, 1/K, V | mismatch draws of gain, slope and offset |
+| bit_width | V | width of each trim pin's threshold |
+
+The model bench fits the parameters at each corner and writes them as a `.model` card, and no fitted values are committed. The defaults give 1.000 V at code 32. A chip-level deck compiles the model with `openvaf models/okeref.va -o build/okeref.osdi`, loads it from a .control block ahead of the circuit holding `pre_osdi build/okeref.osdi`, and places it as `N1 avdd 0 t0 t1 t2 t3 t4 t5 vout okeref_fit` with `.model okeref_fit okeref (...)`. The command `osdi` in the same place runs only after the circuit is parsed and leaves the model unknown. tests/test_model.py holds the compiled model to these equations.
+
 ## Ports
 
 | Pin | Direction | Level |
@@ -97,7 +115,7 @@ The production procedure (okeref/trim.py) measures the output at code 32, comput
 
 ## Set-up
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk) with its KLayout PCells, KLayout, Magic and Netgen, Python 3 with pytest and the klayout module, GNU make, and `signoff`, the project's sign-off tool, which is required. It runs every bench at the corners, draws the mismatch samples, runs DRC, LVS and extraction on the drawn cells and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. Today the verdict of signoff/okeref.toml is SIGNOFF OPEN, with every open item in signoff/pending, and the three analog configurations end in SIGNOFF PASS.
+The project needs ngspice 45, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk) with its KLayout PCells, KLayout, Magic and Netgen, Python 3 with pytest and the klayout module, GNU make, and `signoff`, the project's sign-off tool, which is required. It runs every bench at the corners, draws the mismatch samples, runs DRC, LVS and extraction on the drawn cells and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. Today the verdict of signoff/okeref.toml is SIGNOFF OPEN, with every open item in signoff/pending, and the three analog configurations end in SIGNOFF PASS.
 
 ```
 make            # trimmed level at the typical corner
