@@ -9,7 +9,7 @@ from okeref.trim import CodeOutOfRange, TrimError
 
 def main():
     temperature = environment("SIGNOFF_TEMP")
-    deck = write_deck("level", "Okeref trimmed level", ["vavdd avdd 0 {vdd}"])
+    deck = write_deck("level", "Okeref trimmed level", [".option klu", "vavdd avdd 0 {vdd}"])
     with Ngspice(deck) as spice:
         result, currents, failure = trim_part(spice, temperature)
         spice.print_aids()

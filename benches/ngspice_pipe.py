@@ -37,14 +37,15 @@ def environment(name):
     return value
 
 
-def write_deck(name, title, lines, saves=("v(vout)", *IOP)):
+def write_deck(name, title, lines, saves=("v(vout)", *IOP), whole=True):
+    """A deck of the corner's models and cells, with the whole reference on its pins unless whole is false."""
     deck = Path(environment("SIGNOFF_DIR")) / f"{name}.sp"
     text = [
         title,
         f".include {environment('SIGNOFF_HEADER')}",
         f".include {environment('SIGNOFF_NETLIST')}",
         # ngspice finds dut.inc's own ../cells/okeref.spice relative to dut.inc, wherever the deck lies
-        f".include {ROOT / 'benches' / 'dut.inc'}",
+        *([f".include {ROOT / 'benches' / 'dut.inc'}"] if whole else []),
         *lines,
         f".save {' '.join(saves)}",
         ".end",
@@ -65,11 +66,12 @@ def number(name, text):
 
 
 class Ngspice:
-    def __init__(self, deck):
+    def __init__(self, deck, osdi=None):
         self.deck = Path(deck)
         self.log = open(self.deck.with_suffix(".log"), "w")
+        # a compiled model must be loaded before the circuit is read
         self.process = subprocess.Popen(
-            ["ngspice", "-p", self.deck.name],
+            ["ngspice", "-p", *([] if osdi else [self.deck.name])],
             cwd=self.deck.parent,
             stdin=subprocess.PIPE,
             stdout=subprocess.PIPE,
@@ -81,7 +83,10 @@ class Ngspice:
 
         # A failed operating point would fall back on a transient one, which can leave the
         # self-biased loop anywhere. optran with a zero step turns that fallback off.
-        self.send("set num_threads=1", "set wr_singlescale", "set wr_vecnames", "optran 1 1 1 0 0 0")
+        self.send("set num_threads=1", "set wr_singlescale", "set wr_vecnames")
+        if osdi:
+            self.send(f"osdi {osdi}", f"source {self.deck.name}")
+        self.send("optran 1 1 1 0 0 0")
 
     def __enter__(self):
         return self
@@ -147,23 +152,36 @@ class Ngspice:
             raise SimulationError(f"ngspice printed no value for {', '.join(missing)}")
         return [values[vector] for vector in vectors]
 
-    def temperature_sweep(self, start, stop, step, *vectors):
+    def temperature_sweep(self, start, stop, step, *vectors, name="sweep.txt"):
         """Return the temperatures and each vector of a DC temperature sweep as lists of floats."""
-        table = self.deck.with_name("sweep.txt")
+        points = round((stop - start) / step) + 1
+        return self.table(f"dc temp {start} {stop} {step}", "temp-sweep", points, vectors, name)
+
+    def table(self, analysis, scale, points, vectors, name):
+        """Run an analysis and return its scale and each vector, as written by wrdata, as lists of floats."""
+        table = self.deck.with_name(name)
         table.unlink(missing_ok=True)
-        self.solve(f"dc temp {start} {stop} {step}", f"wrdata {table.name} {' '.join(vectors)}")
+        self.solve(analysis, f"wrdata {table.name} {' '.join(vectors)}")
         if not table.exists():
-            raise SimulationError("ngspice wrote no sweep table")
+            raise SimulationError(f"ngspice wrote no table for {analysis}")
 
         rows = [line.split() for line in table.read_text().splitlines() if line.strip()]
-        if not rows or rows[0] != ["temp-sweep", *vectors]:
-            raise SimulationError(f"sweep table starts with {rows[:1]}, not the vectors asked for")
-        points = round((stop - start) / step) + 1
+        if not rows or rows[0] != [scale, *vectors]:
+            raise SimulationError(f"{name} starts with {rows[:1]}, not the vectors asked for")
         if len(rows) - 1 != points or any(len(row) != len(vectors) + 1 for row in rows[1:]):
-            raise SimulationError(f"sweep table holds {len(rows) - 1} rows, not {points}")
+            raise SimulationError(f"{name} holds {len(rows) - 1} rows, not {points}")
         columns = list(zip(*rows[1:]))
-        names = ["temperature", *vectors]
+        names = [scale, *vectors]
         return [[number(name, text) for text in column] for name, column in zip(names, columns)]
+
+    def values(self, *vectors):
+        """Print vectors of the current plot and return them as floats."""
+        lines = self.send(f"print {' '.join(vectors)}")
+        found = dict(match.groups() for line in lines if (match := VALUE.match(line.strip())))
+        missing = [vector for vector in vectors if vector not in found]
+        if missing:
+            raise SimulationError(f"ngspice printed no value for {', '.join(missing)}")
+        return [number(vector, found[vector]) for vector in vectors]
 
     def print_aids(self):
         for aid, count in self.aids.items():

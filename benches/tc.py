@@ -14,7 +14,7 @@ SWEEP = (85, -40, -5)
 
 def main():
     supply = number("SIGNOFF_VDD", environment("SIGNOFF_VDD"))
-    lines = [f".param supply={TRIM_SUPPLY}", "vavdd avdd 0 {supply}"]
+    lines = [".option klu", f".param supply={TRIM_SUPPLY}", "vavdd avdd 0 {supply}"]
     deck = write_deck("tc", "Okeref temperature coefficient", lines, saves=("v(vout)", *IOP, "v(avdd)"))
 
     with Ngspice(deck) as spice:

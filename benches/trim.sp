@@ -1,5 +1,6 @@
 Okeref trim ladder, every code at the corner's supply and temperature
 .include dut.inc
+.option klu
 vavdd avdd 0 {vdd}
 .save v(vout) v(xdut.inp)
 .save @n.xdut.xmirror.xcascode_in1.nsg13_hv_pmos[ids] @n.xdut.xmirror.xcascode_in2.nsg13_hv_pmos[ids]

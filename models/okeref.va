@@ -6,7 +6,7 @@ module okeref(avdd, avss, trim0, trim1, trim2, trim3, trim4, trim5, vout);
     inout avdd, avss, vout;
     input trim0, trim1, trim2, trim3, trim4, trim5;
     electrical avdd, avss, trim0, trim1, trim2, trim3, trim4, trim5, vout;
-    electrical level, hiss;
+    electrical level, inner, flux, hiss;
 
     // level and offset
     parameter real vn_0 = 1.0 from (0:inf);         // V
@@ -20,8 +20,9 @@ module okeref(avdd, avss, trim0, trim1, trim2, trim3, trim4, trim5, vout);
     parameter real voff_2 = 0.0;                    // V/K^2
 
     // output impedance and noise
-    parameter real r_out = 1.0 from [0:inf);        // Ohm
+    parameter real r_out = 1.0 from (0:inf);        // Ohm
     parameter real l_out = 1e-4 from [0:inf);       // H
+    parameter real r_high = 1e3 from (0:inf);       // Ohm across l_out
     parameter real noise_white = 1e-7 from [0:inf);   // V/sqrt(Hz)
     parameter real noise_flicker = 1e-6 from [0:inf); // V/sqrt(Hz) at 1 Hz
     parameter real noise_pole = 32e3 from (0:inf);  // Hz
@@ -30,10 +31,10 @@ module okeref(avdd, avss, trim0, trim1, trim2, trim3, trim4, trim5, vout);
     parameter real idd = 200e-6 from [0:inf);       // A
     parameter real vdd_on = 2.4 from (0:inf);       // V
 
-    // mismatch draws
-    parameter real gain_shift = 0.0;
-    parameter real slope_shift = 0.0;               // 1/K
-    parameter real offset_shift = 0.0;              // V
+    // mismatch draws, one per instance
+    (*type="instance"*) parameter real gain_shift = 0.0;
+    (*type="instance"*) parameter real slope_shift = 0.0;   // 1/K
+    (*type="instance"*) parameter real offset_shift = 0.0;  // V
 
     // trim pins
     parameter real bit_width = 0.02 from (0:inf);   // V
@@ -79,7 +80,13 @@ module okeref(avdd, avss, trim0, trim1, trim2, trim3, trim4, trim5, vout);
 
         // output
         V(level, avss) <+ on * vlevel + V(hiss, avss);
-        V(level, vout) <+ r_out * I(level, vout) + l_out * ddt(I(level, vout));
+        I(level, inner) <+ V(level, inner) / r_out;
+
+        // V(flux) is the current in l_out, so l_out d/dt V(flux) = V(inner, vout). r_high across l_out
+        // is the output stage's own resistance above the loop's bandwidth, which damps a load capacitor.
+        I(inner, vout) <+ V(flux, avss);
+        I(flux, avss) <+ ddt(l_out * V(flux, avss)) - V(inner, vout);
+        I(inner, vout) <+ V(inner, vout) / r_high;
 
         // The current fades to zero with the supply over about 50 mV, so avdd at 0 V draws nothing.
         I(avdd, avss) <+ idd * tanh(vdd / vdd_width);

@@ -16,7 +16,7 @@ VDD_WIDTH = 0.05
 
 DEFAULTS = {
     "vn_0": 1.0, "vn_1": 0.0, "vn_2": 0.0, "vn_3": 0.0, "n_0": 652.0, "s_dd": 0.0,
-    "voff_0": 0.0, "voff_1": 0.0, "voff_2": 0.0, "r_out": 1.0, "l_out": 1e-4,
+    "voff_0": 0.0, "voff_1": 0.0, "voff_2": 0.0, "r_out": 1.0, "l_out": 1e-4, "r_high": 1e3,
     "noise_white": 1e-7, "noise_flicker": 1e-6, "noise_pole": 32e3, "idd": 200e-6,
     "gain_shift": 0.0, "slope_shift": 0.0, "offset_shift": 0.0, "vdd_on": 2.4, "bit_width": 0.02,
 }
@@ -24,7 +24,7 @@ DEFAULTS = {
 # every parameter away from its default
 FIT = {
     "vn_0": 1.0123, "vn_1": 2.1e-5, "vn_2": -3.4e-7, "vn_3": 4.5e-9, "n_0": 640.0, "s_dd": 1.7e-3,
-    "voff_0": 0.0123, "voff_1": -1.1e-4, "voff_2": 2.2e-7, "r_out": 0.83, "l_out": 1.3e-4,
+    "voff_0": 0.0123, "voff_1": -1.1e-4, "voff_2": 2.2e-7, "r_out": 0.83, "l_out": 1.3e-4, "r_high": 870.0,
     "noise_white": 1.4e-7, "noise_flicker": 2.1e-6, "noise_pole": 21e3, "idd": 213e-6,
     "gain_shift": 1.5e-3, "slope_shift": -2.5e-6, "offset_shift": 0.7e-3, "vdd_on": 2.35, "bit_width": 0.025,
 }
@@ -57,7 +57,8 @@ def density(parameters, frequency):
 
 
 def impedance(parameters, frequency):
-    return abs(parameters["r_out"] + 2j * math.pi * frequency * parameters["l_out"])
+    coil = 2j * math.pi * frequency * parameters["l_out"]
+    return abs(parameters["r_out"] + coil * parameters["r_high"] / (coil + parameters["r_high"]))
 
 
 def model_card(parameters):
@@ -116,7 +117,7 @@ def test_pins_in_macro_order():
 
 def test_parameters_and_defaults():
     text = SOURCE.read_text()
-    declared = dict(re.findall(r"^\s*parameter\s+real\s+(\w+)\s*=\s*([-+0-9.eE]+)", text, re.M))
+    declared = dict(re.findall(r"^\s*(?:\(\*[^*]*\*\)\s*)?parameter\s+real\s+(\w+)\s*=\s*([-+0-9.eE]+)", text, re.M))
     assert set(declared) == set(DEFAULTS)
     for name, value in DEFAULTS.items():
         assert float(declared[name]) == value, name
@@ -165,9 +166,9 @@ def test_code_from_pins(tmp_path, osdi, vdd):
 
 def test_output_impedance(tmp_path, osdi):
     netlist = "\n".join(["Vdd avdd 0 3.3", instance(32, code_pins(32), "vout"), "Iprobe 0 vout dc 0 ac 1"])
-    control = "ac dec 1 1k 100k\nlet z = mag(v(vout))\nprint z[0] z[2] frequency[0] frequency[2]"
+    control = "ac dec 1 1k 1meg\nlet z = mag(v(vout))\nprint z[0] z[2] z[3] frequency[0] frequency[2] frequency[3]"
     values = simulate(tmp_path, "impedance", osdi, netlist, control)
-    for index, frequency in ((0, 1e3), (2, 1e5)):
+    for index, frequency in ((0, 1e3), (2, 1e5), (3, 1e6)):
         assert values[f"frequency[{index}]"][0] == pytest.approx(frequency)
         assert values[f"z[{index}]"][0] == pytest.approx(impedance(FIT, frequency), rel=1e-3), f"{frequency} Hz"
 
