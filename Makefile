@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 DRAWN := okeref_cgen okeref_comp okeref_rref
 
-.PHONY: all level netlists layout extracted pictures test pytest signoff pending clean
+.PHONY: all level netlists layout extracted pictures plots test pytest signoff pending clean
 
 all: level
 
@@ -38,6 +38,10 @@ build/gds/okeref_%.gds: layout/%.py layout/kit.py cells/okeref_%.spice
 pictures: layout
 	$(KLAYOUT) layout/picture.py
 
+# the datasheet's curves from the run folders of the last signoff run of signoff/okeref.toml
+plots:
+	$(PYTHON) doc/plots.py build/signoff/okeref
+
 # Magic's netlists of the drawn cells with HBTs, with the schematic's selft=0 on every one
 extracted: build/extracted/okeref_cgen.selft0.spice build/extracted/okeref_comp.selft0.spice
 
@@ -45,7 +49,9 @@ build/extracted/okeref_%.selft0.spice: build/gds/okeref_%.gds cells/okeref_%.spi
 	signoff extract signoff/okeref_$*.toml
 	$(PYTHON) layout/selfheating.py okeref_$*
 
+# plots reads the run folders that signoff leaves, so it follows signoff even under make -j
 test: layout extracted pytest signoff
+	$(MAKE) plots
 
 pytest:
 	$(PYTHON) -m pytest -q tests

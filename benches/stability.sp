@@ -16,6 +16,8 @@ iprobe 0 fb_amp dc 0 ac 0
 .save v(fb) v(fb_amp) i(vprobe) @n.xdut.xmirror.xcascode_in1.nsg13_hv_pmos[ids] @n.xdut.xmirror.xcascode_in2.nsg13_hv_pmos[ids]
 
 .control
+set wr_singlescale
+set wr_vecnames
 op
 let iop_ua = (@n.xdut.xmirror.xcascode_in1.nsg13_hv_pmos[ids] + @n.xdut.xmirror.xcascode_in2.nsg13_hv_pmos[ids])*1e6
 print iop_ua
@@ -39,5 +41,6 @@ meas ac unity_hz when loop_magnitude=1 fall=1
 meas ac unity_phase find loop_phase when loop_magnitude=1 fall=1
 let pm_deg = 180+unity_phase
 print pm_deg
+wrdata loop_gain.txt loop_magnitude loop_phase
 .endc
 .end

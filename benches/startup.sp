@@ -7,6 +7,9 @@ vavdd avdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 .save @n.xdut.xmirror.xcascode_in1.nsg13_hv_pmos[ids] @n.xdut.xmirror.xcascode_in2.nsg13_hv_pmos[ids]
 
 .control
+set wr_singlescale
+set wr_vecnames
+
 * running point at this corner and code
 op
 let vout_op = v(vout)
@@ -42,6 +45,7 @@ let idd_ua = -idd_avg*1e6
 let iop_ua = iop_end*1e6
 let iop_release_ua = iop_release*1e6
 print settle_pct peak_pct idd_ua iop_ua iop_release_ua
+wrdata startup.txt v(vout) v(avdd)
 .endc
 .include hazards.inc
 .end

@@ -46,6 +46,7 @@ else
   print step_max_mv span_down_mv span_up_mv wrong_taps
   print iop_ua iop_min_ua iop_max_ua
   print vout_code0_v vout_code31_v vout_code32_v vout_code63_v
+  wrdata trim_output.txt vout_code
 end
 .endc
 .end

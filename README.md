@@ -104,6 +104,7 @@ make            # trimmed level at the typical corner
 make layout     # build/gds/CELL.gds and CELL.json of the three drawn cells
 make extracted  # Magic's netlists of the drawn cells with HBTs, with selft=0
 make pictures   # doc/CELL.png from the GDS
+make plots      # doc/plot_*.png from the run folders of the last signoff run of signoff/okeref.toml
 make test       # layout, extraction, pytest, then signoff run on every configuration in signoff/
 ```
 
