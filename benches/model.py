@@ -25,8 +25,8 @@ TRIM_SUPPLY = 3.3
 # core and buffer sweeps for the fit, and the whole circuit's for the comparison
 FIT_SWEEP = (85, -40, -5)
 COMPARISON_SWEEP = (85, -40, -5)
-# three points per perturbed group, 85 C, 22.5 C and -40 C
-GROUP_SWEEP = (85, -40, -62.5)
+# A moved group shifts the level by nearly a straight line in temperature, so its ends suffice.
+GROUP_SWEEP = (85, -40, -125)
 
 SAMPLES = 1000
 SAMPLE_SEED = 20261225
@@ -214,23 +214,29 @@ def core_runs():
         baseline = group_point(spice)
         for name, (targets, nominal, moved, where) in groups(environment("SIGNOFF_NETLIST")).items():
             alter(spice, targets, moved)
-            level, slope = group_point(spice)
+            moved = group_point(spice)
             alter(spice, targets, nominal)
-            effects[name] = (level - baseline[0], slope - baseline[1], where)
+            effects[name] = (*group_effect(moved, baseline), where)
             stage(f"{name}: level {effects[name][0] * 1e3:+.4f} mV, slope {effects[name][1] * 1e6:+.3f} uV/C")
         spice.print_aids()
     return sweep, taps, effects
 
 
 def group_point(spice):
-    """Level at code 32 less V_BE(Q_C) at 27 C, and its slope from -40 to 85 C, at 3.3 V."""
+    """Level at code 32 less V_BE(Q_C) at 85 C and -40 C and 3.3 V, with the temperatures."""
     vectors = ["v(tap32)", "v(fb)", *CORE_IOP]
     start, stop, step = GROUP_SWEEP
-    temperature, tap32, fb, *iop = spice.table(f"dc temp {start} {stop} {step}", "temp-sweep", 3, vectors, "group.txt")
+    temperature, tap32, fb, *iop = spice.table(f"dc temp {start} {stop} {step}", "temp-sweep", 2, vectors, "group.txt")
     check_iop([(first + second) * 1e6 for first, second in zip(*iop)], " with a group moved")
-    level = np.array(tap32) - (np.array(fb) - 1.0)
-    at_trim = float(np.polyval(np.polyfit(temperature, level, 2), TRIM_TEMPERATURE))
-    return at_trim, float((level[0] - level[-1]) / (temperature[0] - temperature[-1]))
+    return np.array(tap32) - (np.array(fb) - 1.0), np.array(temperature)
+
+
+def group_effect(moved, baseline):
+    """A group's change of the level at 27 C and of its slope, from the change at both ends."""
+    (level, temperature), (reference, _) = moved, baseline
+    change = level - reference
+    slope = float((change[0] - change[1]) / (temperature[0] - temperature[1]))
+    return float(change[1] + slope * (TRIM_TEMPERATURE - temperature[1])), slope
 
 
 def buffer_deck(inp):
