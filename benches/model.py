@@ -239,26 +239,34 @@ def group_effect(moved, baseline):
     return float(change[1] + slope * (TRIM_TEMPERATURE - temperature[1])), slope
 
 
-def buffer_deck(inp):
+def against_temperature(coefficients, scale=1.0):
+    """A B-source expression of a polynomial in T - 27 C, in Horner's form with no powers."""
+    expression = f"{scale * coefficients[-1]!r}"
+    for value in reversed(coefficients[:-1]):
+        expression = f"{scale * value!r} + (temper-27)*({expression})"
+    return expression
+
+
+def buffer_deck(inp, iop):
     lines = [
         ".option klu",
         "vavdd avdd 0 {vdd}",
         "xbuffer inp fb vout bufbias avdd 0 okeref_buffer",
         "xcomp bot fb vout 0 okeref_comp",
-        # the mirror's copies of I_op, at their nominal 20 uA and 10 uA
-        "ifb avdd fb 20u",
-        "ibot avdd bot 20u",
-        "ibias avdd bufbias 10u",
+        # the mirror's copies of I_op as the core gives it, two units into fb and bot and one into the bias
+        f"bfb avdd fb i={against_temperature(iop, 1e-6)}",
+        f"bbot avdd bot i={against_temperature(iop, 1e-6)}",
+        f"bbias avdd bufbias i={against_temperature(iop, 0.5e-6)}",
         # the tap that the tree passes, as the core gives it against temperature
-        f"binp inp 0 v={inp[0]!r} + {inp[1]!r}*(temper-27) + {inp[2]!r}*(temper-27)^2",
+        f"binp inp 0 v={against_temperature(inp)}",
         "iout 0 vout dc 0 ac 1",
     ]
     return write_deck("buffer", "Okeref buffer with its compensator diode", lines, ["v(inp)", "v(fb)", "v(vout)"], whole=False)
 
 
-def buffer_runs(inp):
+def buffer_runs(inp, iop):
     """Buffer offset against temperature and supply, its output impedance, and its pairs' effect."""
-    with Ngspice(buffer_deck(inp)) as spice:
+    with Ngspice(buffer_deck(inp, iop)) as spice:
         stage("buffer offset and output impedance")
         start, stop, step = FIT_SWEEP
         temperature, inp_v, fb = spice.temperature_sweep(start, stop, step, "v(inp)", "v(fb)", name="buffer.txt")
@@ -272,6 +280,8 @@ def buffer_runs(inp):
             at_supply.append(first - second)
         spice.send(f"alter vavdd dc={TRIM_SUPPLY}")
 
+        # the impedance at the corner's temperature, as the whole circuit's is taken
+        spice.send(f"option temp={environment('SIGNOFF_TEMP')}")
         frequencies, real, imaginary = impedance_table(spice, "ac dec 10 10 1meg", "buffer_impedance.txt")
         r_out, l_out, r_high = modelfit.output_impedance(frequencies, real + 1j * imaginary)
 
@@ -515,7 +525,8 @@ def main():
     sweep, taps, core_effects = core_runs()
     at_trim = np.isclose(sweep["avdd"], TRIM_SUPPLY)
     inp = modelfit.polynomial(sweep["temperature"][at_trim], sweep["tap32"][at_trim], 2)
-    buffer_temperature, buffer_offset, buffer_supply, impedance, buffer_effects = buffer_runs(inp)
+    iop = modelfit.polynomial(sweep["temperature"][at_trim], sweep["iop_ua"][at_trim], 2)
+    buffer_temperature, buffer_offset, buffer_supply, impedance, buffer_effects = buffer_runs(inp, iop)
     frequencies, density, whole_impedance = whole_noise_runs()
     noise = modelfit.noise(frequencies, density)
     vout32, idd, trimmed, whole = whole_dc_runs()

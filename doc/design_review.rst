@@ -101,7 +101,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - A noise current fed into the model's output impedance would be shaped by it and integrate to 200 to 300 uVrms, while model_agreement passes.
      - serious
      - The model's noise is a voltage source ahead of R_out and L_out, with a row on its integrated noise.
-     - not built yet, with the model; pending row model
+     - row model_noise (model bench, the model's integrated noise within 10% of the whole circuit's .noise at every corner)
    * - 19
      - The 1 ms start-up ramp stopped with "timestep too small" at Q_D near 1.05 V of supply at ff, -40 C and 3.6 V with bcs passives, and at ss MOS with bcs passives at -40 C and 3.0 V.
      - serious
@@ -121,7 +121,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - model_agreement sees the supply term only away from 3.3 V, and a model that follows the trim formula lands every sample within half a step.
      - minor
      - The comparison covers 3.0, 3.3 and 3.6 V and codes 0, the trimmed code and 63, with the code map from the transistor taps.
-     - not built yet, with the model; pending rows model and okeref:spec:model_agreement
+     - rows model_agreement and model_yield (model bench, which also prints the ladder fit's largest tap residual, tap_residual_uv, and the samples refused or escaping the trim)
    * - 23
      - During a 10 us ramp at tt the output follows the supply to 1.65 V before the buffer is biased, then falls and rises again.
      - serious
@@ -130,5 +130,5 @@ The plan was reviewed before design work by reviewers who had no part in it, and
    * - 24
      - The first cut's CI took about 230 core-minutes, past the 120-minute limit on a 2-core machine.
      - serious
-     - Operating points start with gmin stepping on a 1 TOhm shunt with no retries, the trim bench steps its codes in one DC sweep, and the circuit fault aims at the short stability bench.
+     - Operating points start with gmin stepping on a 1 TOhm shunt with no retries, the trim bench steps its codes in one DC sweep, the DC decks use the KLU solver, and the first circuit fault aims at the short stability bench.
      - the core-minutes of the whole .ci/run, from its own log, in the README

@@ -92,3 +92,13 @@ Late start of the loop in the cold
 ----------------------------------
 
 The 1 ms start-up ramp stopped with "timestep too small" at an m-group HBT at the cold crossings. With the first cut's options the run at ff, -40 C and 3.6 V with bcs passives did not finish in 30 minutes. With the 1 TOhm shunt it finished, but other cold cases still failed once the ramp's step was raised from 50 ns to 500 ns: ff with bcs passives at -40 C and 3.0 V, fs at -40 C and 3.6 V, ff with wcs passives at -40 C and 3.6 V, and the CI corner slow_cold itself. A run that saved the core's nodes up to the failure at ff, bcs, -40 C and 3.0 V showed the cause. The injection was too weak in the cold, so node k crept up with the supply while Q_D and the m-group stayed off, the m-group emitter sat at about 1 mV, and the loop started only near 2.4 V, where it snapped on regeneratively within the failing step. The HBT currents before that lay at femtoamperes, far below ngspice's default abstol of 1 pA. Two changes mend it. The start-up pull-up is 10 um long instead of 40 um, so the injection starts the loop at 1.72 V at that crossing, and the pull-up's 1.6 uA is still sunk by the detector once running, with the injector at 13 pA (ff, bcs, 85 C). abstol is 10 fA. With both, all five cold cases passed the 1 ms ramp at a 500 ns step. Without the smaller abstol three of them still failed, and without the stronger pull-up the case at 3.0 V with bcs passives failed.
+
+Model output impedance as a pure series inductor
+------------------------------------------------
+
+The model's first output network was R_out in series with L_out, fitted by least squares over 10 Hz to 100 kHz of the buffer run alone. At tt its impedance at 1 kHz came out 3.04 Ohm against the whole circuit's 2.10 Ohm (model_impedance 44.7%, ``signoff sim signoff/okeref.toml model --corner tt``). The buffer's closed-loop impedance is 1.58 Ohm plus 0.212 mH up to about 30 kHz, but its real part rises to 19 Ohm at 100 kHz and 578 Ohm at 1 MHz, which pulled the mean real part up. Above the loop's bandwidth the Miller capacitor ties the output device's gate to its drain, and the output falls back on about 1/g_m of that device. The model now shunts L_out with R_high, fitted from the admittance above 100 kHz (about 1 kOhm at tt), and takes R_out from the lowest frequency and L_out from the imaginary part up to 10 kHz. The next run gave 2.07 Ohm at 1 kHz against 2.10 and 132.7 Ohm at 100 kHz against 136.4 (2.7%). Without R_high the model's L_out and a 20 pF load formed an undamped tank that rang for tens of microseconds after a supply ramp, while the transistors settle to 0.02%.
+
+KLU for the DC decks
+--------------------
+
+The whole circuit's operating point took 6.9 s at tt with the default sparse solver, 3.1 s of it in loading the devices and 2.3 s in factoring. With KLU it took 4.7 s and the output agreed to 2 nV over five trim codes. A 64-code trim sweep at tt then took about 4 minutes on the extracted core, against about 8 minutes a corner in the last whole CI run. The level, tc, trim and model decks solve with KLU. The noise, supply rejection, stability and start-up decks keep the default solver, because KLU breaks ``.noise`` and those decks were not tried with it.
