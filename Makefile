@@ -60,8 +60,9 @@ signoff: pending layout extracted
 	@status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || status=1; done; exit $$status
 
 pending:
+	@test -f signoff/pending || { echo "signoff/pending is missing"; exit 1; }
 	@echo "Open items (signoff/pending):"
-	@grep -v '^#' signoff/pending | sed '/^$$/d; s/^/  /'
+	@rows=$$(grep -v '^#' signoff/pending | sed '/^$$/d; s/^/  /'); echo "$${rows:-  none}"
 
 clean:
 	rm -rf build spec .pytest_cache

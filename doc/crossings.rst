@@ -56,8 +56,8 @@ The first two lines come from CI itself. Before the start-up pull-up was strengt
      - 80.9
      - 0.003 / 0.0001
      - 0.101
-     - none
-     - trim fails, the sweep solves 56 of 64 codes; listed on signoff/pending
+     - 1.455
+     - pass with the KLU solver (the sweep solved 56 of 64 codes with the default solver)
    * - fs, -40 C, 3.0 V
      - 57.6
      - 86.7

@@ -86,7 +86,7 @@ The trim bench now steps the code as one DC sweep of a source that drives the si
 Trim codes lost at sf, 85 C and 3.6 V
 -------------------------------------
 
-At the crossing of sf transistors, 85 C and 3.6 V (typical passives), the trim bench solved 56 of 64 codes and then failed dynamic gmin, true gmin and source stepping at code 56. A loop of separate operating points failed at 7 of the first 46 codes there, and a fresh process failed code 5 too, with the schematic core and without the buffer's hold devices alike, so the failure predates this step's changes. With ``gmin=1e-11`` that single code solved, to 11 uV of the default's figures at code 4, but the loop still lost 7 codes. Every other bench passed at that crossing. The failure is listed on signoff/pending, because no run shows whether the circuit lacks a DC solution there or ngspice fails to find it.
+At the crossing of sf transistors, 85 C and 3.6 V (typical passives), the trim bench solved 56 of 64 codes and then failed dynamic gmin, true gmin and source stepping at code 56. A loop of separate operating points failed at 7 of the first 46 codes there, and a fresh process failed code 5 too, with the schematic core and without the buffer's hold devices alike, so the failure predates this step's changes. With ``gmin=1e-11`` that single code solved, to 11 uV of the default's figures at code 4, but the loop still lost 7 codes. Every other bench passed at that crossing. Once the trim deck solved with KLU, the same crossing solved all 64 codes in one sweep, with the largest step 1.4553 mV, spans of 45.839 and 45.841 mV and every code on its own tap (``signoff sim benches/crossings.toml trim --samples 0 --corner sf_hot``). The circuit has its DC solution there, and the default sparse solver failed to find it.
 
 Late start of the loop in the cold
 ----------------------------------

@@ -66,7 +66,7 @@ Two planted faults were caught in that run. A Miller capacitor a tenth of its si
 
 ## Crossings
 
-Every block's shortest bench ran once outside CI at the crossings of the specification's ranges, from benches/crossings.toml. doc/crossings.rst gives the table with the command of each line. The cases that failed were mended and kept as a corner and a row of signoff/okeref.toml, except the trim bench at sf, 85 C and 3.6 V, which stays on signoff/pending.
+Every block's shortest bench ran once outside CI at the crossings of the specification's ranges, from benches/crossings.toml. doc/crossings.rst gives the table with the command of each line. The cases that failed were mended and kept as a corner and a row of signoff/okeref.toml. The trim bench at sf, 85 C and 3.6 V, which lost 8 of its 64 codes with the default solver, solves them all since its deck uses KLU.
 
 ## Model
 
