@@ -19,13 +19,13 @@ The reference is current-mode. A compensated npn13G2 current generator makes a c
 
 ## Results
 
-Every figure below comes from the last whole run of `.ci/run` on a clean clone (`signoff run` on the four configurations in signoff/). okeref_cgen, okeref_comp and okeref_rref are drawn, and every bench of the whole reference simulates their extracted netlists (capacitance only), while the mirror, bias, start-up, tree, filter and buffer stay schematic with estimated wire loads. signoff prints such rows as "met on the schematic", because six blocks have no layout. The level and tc rows draw 30 fixed-seed mismatch samples at each of tt, slow_cold and fast_hot, and every other row runs at those three corners and at slow_cold_fast_passives (ss transistors with bcs passives, -40 C, 3.0 V), a corner of the project's own. The Verilog-A model is written, but the model bench that fits it is not, so model_agreement has no figure yet.
+Every figure below comes from the last whole run of `.ci/run` on a clean clone (`signoff run` on the four configurations in signoff/, 16.5 minutes on 8 cores), where all four ended in SIGNOFF PASS. okeref_cgen, okeref_comp and okeref_rref are drawn, and every bench of the whole reference simulates their extracted netlists (capacitance only), while the mirror, bias, start-up, tree, filter and buffer stay schematic with estimated wire loads. signoff prints such rows as "met on the schematic", because six blocks have no layout. The level and tc rows draw 30 fixed-seed mismatch samples at each of tt, slow_cold and fast_hot, and every other row runs at those three corners and at slow_cold_fast_passives (ss transistors with bcs passives, -40 C, 3.0 V), a corner of the project's own. The model rows compare the fitted Verilog-A model with the whole transistor circuit at each corner.
 
 | Row | Limit | Worst | Where | Range over corners and samples |
 |---|---|---|---|---|
 | function_tt, trimmed level, nominal devices | 1.000 V +-2 mV | 1.00002 V | tt | |
-| function, trimmed level, nominal devices | 1.000 V +-2 mV | 1.00066 V | fast_hot | 0.99988 to 1.0007 V |
-| level, every mismatch sample | 1.000 V +-2 mV | 1.00074 V | fast_hot, sample 17 | 0.99929 to 1.0007 V |
+| function, trimmed level, nominal devices | 1.000 V +-2 mV | 1.00066 V | fast_hot | 0.99988 to 1.00066 V |
+| level, every mismatch sample | 1.000 V +-2 mV | 1.00074 V | fast_hot, sample 17 | 0.99929 to 1.00074 V |
 | tc, box method after trim, every sample (extracted) | at most 100 ppm/C | 65.4 ppm/C | slow_cold, sample 4 | 3.6 to 65.4 ppm/C |
 | tc_nominal, nominal devices (stretch, extracted) | at most 25 ppm/C | 17.5 ppm/C | slow_cold | 4.9 to 17.5 ppm/C |
 | noise, 10 Hz to 100 kHz into 20 pF (extracted) | at most 60 uVrms | 38.3 uVrms | fast_hot | 29.9 to 38.3 uVrms |
@@ -36,9 +36,20 @@ Every figure below comes from the last whole run of `.ci/run` on a clean clone (
 | trim_step | at most 1.5 mV | 1.463 mV | slow_cold | 1.452 to 1.463 mV |
 | trim_down | at least 45 mV | 45.64 mV | fast_hot | 45.64 to 46.07 mV |
 | trim_up | at least 45 mV | 45.63 mV | fast_hot | 45.63 to 46.07 mV |
-| model_agreement | at most 1 mV | not measured | | the model bench is not built yet |
+| model_agreement, model against the whole circuit from -40 to 85 C | at most 1 mV | 0.108 mV | slow_cold_fast_passives | 0.067 to 0.108 mV |
+| model_yield, 1000 model samples through the trim (stretch) | at least 99% | 99.8% | slow_cold_fast_passives | 99.8 to 100% |
 
-The project's own rows hold I_op within 20 uA +-20% wherever a figure is taken (17.9 to 21.9 uA seen), so no figure comes from the zero or the unstable equilibrium of the self-biased loop. The output never rises more than 5% above its final value during either ramp (worst 0.094% above, tt, 1 ms), the 1 ms ramp settles at ff, -40 C and 3.6 V with bcs passives too (startup_fast_cold, 0.00007%), every HBT's base-emitter voltage stays above -0.8 V (worst -0.41 V) and every sg13_hv gate-source voltage below 3.3 V (worst 2.88 V), and the trim bench proves that every code lands on its own tap. The level and tc benches print the aid each operating point needed. In that run all 470 of them converged in gmin stepping, none needed source stepping, and no bench retries an analysis.
+The project's own rows add these.
+
+| Row | Limit | Worst | Where | Range |
+|---|---|---|---|---|
+| model_noise, model's integrated noise against the whole circuit's | within 10% | 1.28% | slow_cold_fast_passives | 0.60 to 1.28% |
+| model_impedance, model's impedance at 1 kHz and 100 kHz against the whole circuit's | within 20% | 6.25% | slow_cold_fast_passives | 1.61 to 6.25% |
+| level_untrimmed_sigma, output at code 32 before trim, 30 samples | at most 15 mV | 6.73 mV | slow_cold | 6.67 to 6.73 mV |
+
+The model's own sigma of the untrimmed level, from its 1000 samples, is 7.04 to 7.08 mV at the four corners, against the transistors' 6.67 to 6.73 mV over the 30 samples of the level row. Q_D gives 6.1 mV of it, the m-group 2.3 mV, and every other group less than 1.6 mV (model bench, sigma_GROUP_mv). The other project rows hold I_op within 20 uA +-20% wherever a figure is taken (17.9 to 21.9 uA seen), so no figure comes from the zero or the unstable equilibrium of the self-biased loop. The output never rises more than 5% above its final value during either ramp (worst 0.094% above, tt, 1 ms), the 1 ms ramp settles at ff, -40 C and 3.6 V with bcs passives too (startup_fast_cold, 0.00007%), every HBT's base-emitter voltage stays above -0.8 V (worst -0.41 V) and every sg13_hv gate-source voltage below 3.3 V (worst 2.88 V), and the trim bench proves that every code lands on its own tap. The level and tc benches print the aid each operating point needed, and in that run every operating point converged in gmin stepping, none needed source stepping, and no bench retries an analysis.
+
+doc/datasheet.md gives the macro's characteristics for integration, with the curves of that run.
 
 ## Drawn cells
 
@@ -62,7 +73,7 @@ Each layout script checks what a capacitance-only extraction can't show and writ
 
 Q_D and the m-group, R', R'' and R_ks, and Q_S and Q_C each share one centroid exactly. R_main's centroid lies 0.64 um from the ladder's, which no ratio needs. The whole-reference benches simulate okeref_cgen and okeref_comp from Magic's netlist with the schematic's selft=0 added to every npn13G2 (`make extracted`, layout/selfheating.py), because the HBT thermal nodes stalled the operating points (doc/failures.rst).
 
-Two planted faults were caught in that run. A Miller capacitor a tenth of its size in the buffer fails phase_margin, and one R_main unit strapped across in layout/rref.py stops that script's count, which LVS can't see.
+Three planted faults were caught in that run. A Miller capacitor a tenth of its size in the buffer fails phase_margin (-5.9 deg at worst), the tree's vlog divider returned to tap0 fails model_agreement at every corner (29.8 to 30.8 mV), and one R_main unit strapped across in layout/rref.py stops that script's count, which LVS can't see.
 
 ## Crossings
 
@@ -70,21 +81,35 @@ Every block's shortest bench ran once outside CI at the crossings of the specifi
 
 ## Model
 
-models/okeref.va is a Verilog-A model of the whole macro for chip-level decks, one module `okeref` with the macro's pins in the macro's order, avdd avss trim0..trim5 vout. With t = T - 27 C and c the code read from the trim pins against half the supply, it gives V_out = V_N(t) (1 + gain_shift + slope_shift t) (n_0 + c) / (n_0 + 32) (1 + s_dd (V_DD - 3.3 V)) + V_off(t) + offset_shift, where V_N(t) = vn_0 + vn_1 t + vn_2 t^2 + vn_3 t^3 and V_off(t) = voff_0 + voff_1 t + voff_2 t^2. The level drives vout through r_out in series with l_out, and a noise source filtered by one pole sits in series with the level, ahead of both. The supply draws idd, and the output falls smoothly to zero below vdd_on. The model is continuous-time only, so OpenVAF compiles it correctly and ngspice runs it in DC, AC, noise and transient analyses.
+models/okeref.va is a Verilog-A model of the whole macro for chip-level decks, one module `okeref` with the macro's pins in the macro's order, avdd avss trim0..trim5 vout. With t = T - 27 C and c the code read from the trim pins against half the supply, it gives V_out = V_N(t) (1 + gain_shift + slope_shift t) (n_0 + c) / (n_0 + 32) (1 + s_dd (V_DD - 3.3 V)) + V_off(t) + offset_shift, where V_N(t) = vn_0 + vn_1 t + vn_2 t^2 + vn_3 t^3 and V_off(t) = voff_0 + voff_1 t + voff_2 t^2. The level drives vout through r_out in series with l_out, and r_high across l_out stands for the output device's own resistance above the buffer loop's bandwidth, which damps a capacitive load as the transistors do. A noise source filtered by one pole sits in series with the level, ahead of the output impedance. The supply draws idd, and the output falls smoothly to zero below vdd_on. The model is continuous-time only, so OpenVAF compiles it correctly and ngspice runs it in DC, AC, noise and transient analyses.
 
 | Parameters | Units | Meaning |
 |---|---|---|
-| vn_0, vn_1, vn_2, vn_3 | V, V/K, V/K^2, V/K^3 | level at code 32, V_N(t) |
-| voff_0, voff_1, voff_2 | V, V/K, V/K^2 | offset of the compensator and buffer, V_off(t) |
+| vn_0, vn_1, vn_2, vn_3 | V, V/K, V/K^2, V/K^3 | level at code 32 less V_off, V_N(t) |
+| voff_0, voff_1, voff_2 | V, V/K, V/K^2 | V_BE(Q_S) - V_BE(Q_C) and the buffer's offset, V_off(t) |
 | n_0 | segments | R_main in ladder segments |
 | s_dd | 1/V | line sensitivity about 3.3 V |
-| r_out, l_out | Ohm, H | output impedance, in series |
+| r_out, l_out, r_high | Ohm, H, Ohm | output impedance, r_out in series with l_out, r_high across l_out |
 | noise_white, noise_flicker, noise_pole | V/sqrt(Hz), V/sqrt(Hz) at 1 Hz, Hz | noise densities and the pole they pass through |
 | idd, vdd_on | A, V | supply current, and the supply at which the output reaches half its level |
-| gain_shift, slope_shift, offset_shift | 1, 1/K, V | mismatch draws of gain, slope and offset |
+| gain_shift, slope_shift, offset_shift | 1, 1/K, V | mismatch draws of gain, slope and offset, instance parameters |
 | bit_width | V | width of each trim pin's threshold |
 
-The model bench fits the parameters at each corner and writes them as a `.model` card, and no fitted values are committed. The defaults give 1.000 V at code 32. A chip-level deck compiles the model with `openvaf models/okeref.va -o build/okeref.osdi`, loads it from a .control block ahead of the circuit holding `pre_osdi build/okeref.osdi`, and places it as `N1 avdd 0 t0 t1 t2 t3 t4 t5 vout okeref_fit` with `.model okeref_fit okeref (...)`. The command `osdi` in the same place runs only after the circuit is parsed and leaves the model unknown. tests/test_model.py holds the compiled model to these equations.
+No fitted values are committed. The model bench (benches/model.py, bench model of signoff/okeref.toml) fits them at each corner from block runs through signoff's header and netlist, writes them as a `.model okeref_fit` card in its run folder, and compiles the model there with OpenVAF. A chip-level deck compiles the model with `openvaf models/okeref.va -o build/okeref.osdi`, loads it from a .control block ahead of the circuit holding `pre_osdi build/okeref.osdi`, includes such a card, and places it as `N1 avdd 0 t0 t1 t2 t3 t4 t5 vout okeref_fit`. The command `osdi` in the same place runs only after the circuit is parsed and leaves the model unknown. tests/test_model.py holds the compiled model to these equations.
+
+| Block run | What it gives |
+|---|---|
+| core (generator, mirror, bias, start-up, R_ref, compensator) with vout held at 1.0 V, -40 to 85 C in 5 C steps at 3.0, 3.3 and 3.6 V | V_N(t) from tap32 less bot, s_dd, V_BE(Q_S) - V_BE(Q_C) |
+| the same core at 27 C and 3.3 V | all 64 taps, n_0 by a straight-line fit and its largest residual |
+| the core with each device group moved by one sigma, at 85 C and -40 C | the group's change of the level at 27 C and of its slope |
+| buffer with its compensator diode, fed by the core's I_op, with the core's tap32 at its input | its offset against temperature and supply, r_out, l_out and r_high from 10 Hz to 1 MHz, and its four input and load devices' effect |
+| whole circuit at code 32 into 20 pF | .noise from 10 Hz to 100 kHz for the noise parameters, and the impedance at 1 kHz and 100 kHz |
+
+The bench then runs the whole circuit with the extracted core at codes 0, the production trim's code and 63, at 3.0, 3.3 and 3.6 V, from -40 to 85 C in 5 C steps, and the model at the same points. model.error_mv is the largest difference of all of them, held to 1 mV by model_agreement. Its own rows hold the model's integrated noise within 10% of the whole circuit's .noise (model_noise) and its impedance at 1 kHz and 100 kHz within 20% of the whole circuit's (model_impedance).
+
+For model_yield the groups are Q_D, the m-group, Q_S, Q_C, R', R'', R_ks, R_main, the ladder, the degeneration strips and the main devices of each mirror branch, and the buffer's input, feedback, load and mirror devices. Each is moved by one sigma of its group's sum from the kit's mismatch figures (10% of area for each npn13G2 instance, r3_cmc's sheet, width and length figures for each rppd, PSP's threshold figure for each MOS), after Table 1 of the paper "Sensitivity of the output voltage of a bandgap voltage reference to its element parameters" (in Russian). 1000 seeded draws of these effects become the model's gain_shift, slope_shift and offset_shift. The code-to-level map is the model's n_0 from the transistor taps with V_off, not the trim formula's 652 with no offset. Each sample goes through the production trim (okeref.trim) at 27 C and 3.3 V with a reading error of 0.3 mV at one sigma on each of its two readings, which stands for a tester's DC meter. model.yield_pct is the share that the procedure accepts whose output then lies within 1.000 V +-2 mV. The bench prints the model's sigma of the untrimmed level next to each group's share, and the row level_untrimmed_sigma gives the transistors' sigma over the 30 samples of the level row.
+
+The second planted circuit fault returns the foot of the tree's vlog divider to tap0 instead of avss (tests/faults/vlog_rail_on_tap0.patch, applied to cells/tree.py, which then types the tree again). Its 0.5 uA flows down R_main and Q_S and lifts every tap by about 24 mV, which no block run sees and the trim takes out, so only the comparison with the whole circuit catches it.
 
 ## Ports
 
@@ -132,7 +157,7 @@ Exits 3 and 4 each print one line on standard error. Python keeps 1 for a crash 
 
 ## Set-up
 
-The project needs ngspice 45, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk) with its KLayout PCells, KLayout, Magic and Netgen, Python 3 with pytest and the klayout module, GNU make, and `signoff`, the project's sign-off tool, which is required. It runs every bench at the corners, draws the mismatch samples, runs DRC, LVS and extraction on the drawn cells and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. Today the verdict of signoff/okeref.toml is SIGNOFF OPEN, with every open item in signoff/pending, and the three analog configurations end in SIGNOFF PASS.
+The project needs ngspice 45, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk) with its KLayout PCells, KLayout, Magic and Netgen, Python 3 with pytest and the klayout module, GNU make, and `signoff`, the project's sign-off tool, which is required. It runs every bench at the corners, draws the mismatch samples, runs DRC, LVS and extraction on the drawn cells and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. In the last whole run all four configurations ended in SIGNOFF PASS, and signoff/pending holds no row.
 
 ```
 make            # trimmed level at the typical corner
@@ -143,8 +168,21 @@ make plots      # doc/plot_*.png from the run folders of the last signoff run of
 make test       # layout, extraction, pytest, then signoff run on every configuration in signoff/
 ```
 
-`.ci/run` installs what the tests use, calls `make test`, and prints its wall time and the processor time of everything it ran, the package installs included. Its last whole run on a clean clone took 23 minutes on 8 cores and 135.8 core-minutes, so a 2-core machine needs about 70 minutes. The benches of signoff/okeref.toml took, in minutes of run time summed over their runs: tc 45 (94 runs), trim 35 (4 runs of 64 codes), level 28 (94 runs), start-up 9 (10 runs), stability 5, noise 1 and psrr 1. The planted faults took 1 minute and the three analog configurations under 2 minutes together, their DRC about 6 s a cell.
+`.ci/run` installs what the tests use (matplotlib too, for the plots), calls `make test`, and prints its wall time and the processor time of everything it ran, the package installs included. Its last whole run on a clean clone took 16.5 minutes on 8 cores and 107.8 core-minutes, so a 2-core machine needs about 55 minutes. The benches of signoff/okeref.toml took, in minutes of run time summed over their runs, from the times of each run folder's files.
+
+| Bench | Runs | Minutes |
+|---|---|---|
+| tc | 94 | 26.8 |
+| trim | 4 of 64 codes | 17.7 |
+| level | 94 | 14.5 |
+| start-up | 10 | 10.2 |
+| model | 4 | 9.6 |
+| stability | 12 | 4.8 |
+| psrr | 4 | 1.4 |
+| noise | 4 | 0.9 |
+
+The two planted circuit faults took 145 s of wall time side by side, rerunning the stability bench and the model bench at every corner, and the three analog configurations under 2 minutes together, their DRC about 6 s a cell. The level, tc, trim and model decks solve with KLU, which halved the trim bench against the default solver.
 
 ## Documents
 
-doc/design_review.rst keeps the review's findings with the run that covers each, doc/failures.rst keeps every design failure met so far with its cause and fix, and doc/crossings.rst the runs at the crossings of the specification's ranges.
+doc/datasheet.md is the macro's datasheet, with its pins, operating conditions, characteristics, curves, trim procedure and area. doc/design_review.rst keeps the review's findings with the run that covers each, doc/failures.rst keeps every design failure met so far with its cause and fix, and doc/crossings.rst the runs at the crossings of the specification's ranges. The plots doc/plot_*.png were written by doc/plots.py (`make plots`) from the run folders of the last whole CI run, and doc/area.py prints the area estimate of the blocks that stay schematic.

@@ -1,0 +1,110 @@
+# Okeref datasheet
+
+Okeref is a 1.000 V voltage reference macro for the column ADCs of an image sensor on IHP SG13G2. A compensated npn13G2 current generator makes a current of about 20 uA whose drift cancels that of the rppd resistor, a cascoded PMOS mirror copies it into a string of identical rppd units, a 64:1 tree of transmission gates picks one tap of that string, and a two-stage Miller buffer drives the output through a compensator diode. The level is a ratio of resistors times a compensated base-emitter voltage. It is trimmed once, at 27 C and 3.3 V, through six static code pins, and needs no clock and no reference of its own.
+
+Every figure below comes from one run of `.ci/run` on a clean clone of the project (`signoff run signoff/okeref.toml`, the run that wrote the plots in this folder). Each whole-circuit bench simulates the drawn core (okeref_cgen, okeref_comp, okeref_rref) from its extracted netlist, capacitance only, and the mirror, bias, start-up, tree, filter and buffer from their schematics with estimated wire loads. The column Source says which bench and row made each figure. Nominal devices run at tt, slow_cold (ss, -40 C, 3.0 V, wcs passives and HBTs), fast_hot (ff, 85 C, 3.6 V, bcs) and slow_cold_fast_passives (ss, -40 C, 3.0 V, bcs), and 30 fixed-seed mismatch samples run at each of the first three where the row says so.
+
+## Pins
+
+| Pin | Direction | Level |
+|---|---|---|
+| avdd | supply | 3.0 to 3.6 V |
+| avss | ground | 0 V |
+| trim0..trim5 | input, static | avss or avdd, trim0 the LSB, code 63 gives the highest output |
+| vout | output | 1.000 V after trim |
+
+## Operating conditions
+
+| Parameter | Min | Max | Unit |
+|---|---|---|---|
+| supply avdd | 3.0 | 3.6 | V |
+| temperature | -40 | 85 | C |
+| load capacitance on vout | 5 | 50 | pF |
+| DC load current on vout | | 0 | uA |
+
+The trim pins are static. Tie each to avss or avdd, or drive it from a register held at those levels. The specification gives vout no DC load and no bench applies one, so vout goes to the gates or the sampling capacitors of the column ADCs.
+
+## Electrical characteristics
+
+Typical is tt with nominal devices at 27 C and 3.3 V unless a condition says otherwise. Min and max run over the four corners and, where stated, the 30 samples at each of tt, slow_cold and fast_hot.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| output after trim | 27 C, 3.3 V, every sample | 0.99929 | 1.00002 | 1.00074 | V | level, rows function_tt, function, level |
+| output before trim, sigma | code 32, 27 C, 3.3 V, 30 samples a corner | 6.67 | 6.70 | 6.73 | mV | level, row level_untrimmed_sigma |
+| temperature coefficient | box method, -40 to 85 C after trim, every sample | 3.6 | | 65.4 | ppm/C | tc, row tc |
+| temperature coefficient | nominal devices | 4.9 | 4.9 | 17.5 | ppm/C | tc, row tc_nominal |
+| output noise | 10 Hz to 100 kHz into 20 pF, code 32 | 29.9 | 34.5 | 38.3 | uVrms | noise, row noise |
+| supply rejection | 1 kHz | 56.3 | 57.0 | 58.6 | dB | psrr, row psrr |
+| buffer phase margin | 5, 20 and 50 pF | 75.6 | 99.8 at 20 pF | 118 | deg | stability, row phase_margin |
+| settling after power-up | 50 us after a 10 us or 1 ms ramp from 0 V | | 0.003 | 0.019 | % of final | startup, row startup |
+| overshoot at power-up | during and after either ramp | | | 0.094 | % of final | startup, row startup_peak |
+| supply current | after start-up, tt only | | 201.6 | | uA | startup, row supply_current |
+| supply current | 27 C, 3.3 V, each corner's process | 186.2 | 201.6 | 220.4 | uA | model, figure idd |
+| trim step | adjacent codes | 1.452 | 1.457 | 1.463 | mV | trim, row trim_step |
+| trim reach below the ladder centre | code 0 | 45.64 | 45.84 | 46.07 | mV | trim, row trim_down |
+| trim reach above the ladder centre | code 63 | 45.63 | 45.84 | 46.07 | mV | trim, row trim_up |
+| output impedance | 1 kHz, code 32, each corner's temperature and supply | 1.59 | 2.10 | 2.70 | Ohm | model, figure zout_transistors_1k_ohm |
+| output impedance | 100 kHz, code 32, each corner's temperature and supply | 88.4 | 136.4 | 136.4 | Ohm | model, figure zout_transistors_100k_ohm |
+
+Every figure above is from the transistors. The next ones are from the Verilog-A model, fitted at each corner by the model bench and compared with the whole circuit there.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| model against transistors | codes 0, trimmed and 63, 3.0, 3.3 and 3.6 V, -40 to 85 C | 0.067 | 0.067 | 0.108 | mV | model, row model_agreement |
+| model's integrated noise against transistors | as the noise row | 0.60 | 0.82 | 1.28 | % | model, row model_noise |
+| model's impedance against transistors | 1 kHz and 100 kHz | 1.61 | 1.61 | 6.25 | % | model, row model_impedance |
+| output before trim, sigma | 1000 model samples | 7.04 | 7.06 | 7.08 | mV | model, figure sigma_untrimmed_mv |
+| yield after trim | 1000 model samples within 1.000 V +-2 mV | 99.8 | 100 | 100 | % | model, row model_yield |
+
+## Curves
+
+Each plot names its run in its footnote.
+
+![Output against temperature after trim](plot_tc.png)
+
+![Output at every code](plot_trim.png)
+
+![Output noise density](plot_noise.png)
+
+![Supply rejection](plot_psrr.png)
+
+![Buffer loop gain and phase at 5 and 50 pF](plot_stability.png)
+
+![Start-up with a 10 us ramp](plot_startup_10u.png)
+
+![Start-up with a 1 ms ramp](plot_startup_1m.png)
+
+## Trim procedure
+
+The part is trimmed once, at 27 C and 3.3 V, with a DC voltmeter on vout and the six trim pins driven by the tester.
+
+1. Apply code 32 (trim5 high, the others low) and read vout.
+2. Run `python3 -m okeref.trim code V_32` with that reading. It prints `code = c` and the level of each pin as `trim0 = 1` lines, where 1 is avdd and 0 is avss.
+3. Apply those pin levels, read vout again, and run `python3 -m okeref.trim verify c V`. It prints `result = pass` when the reading lies within 1.000 V +-2 mV.
+4. Store the code in the part's trim register or fuses, which hold the pins at those levels in use.
+
+The code is c = round((652 + 32) (1.000 - V_off) / (V_32 - V_off) - 652), with V_off = 0 unless `--offset` gives one. A reading at code 32 from 0.95598 V to 1.04988 V gives a code from 63 down to 0. The tool exits with 3 for a missing, garbled or out-of-range reading and prints nothing on standard output then, and with 4 for a part that fails the verify. Exit 0 means a code was printed or the part passed.
+
+## Area
+
+The three drawn cells are measured from signoff's LVS figure in the same run. The other blocks are not drawn yet, and their areas are estimates from their netlists by doc/area.py, which sums each device's drawn size with a margin and doubles the sum for wiring, wells and ties.
+
+| Block | Area (um2) | Basis |
+|---|---|---|
+| okeref_cgen | 9,663 | drawn, lvs figure |
+| okeref_comp | 1,835 | drawn, lvs figure |
+| okeref_rref | 6,549 | drawn, lvs figure |
+| okeref_mirror | 9,112 | estimate |
+| okeref_bias | 35 | estimate |
+| okeref_startup | 831 | estimate |
+| okeref_tree | 19,760 | estimate |
+| okeref_filter | 30,000 | estimate |
+| okeref_buffer | 31,219 | estimate |
+| macro | about 109,000 | drawn cells and estimates |
+
+The filter's 20 pF and the buffer's 6.3 pF Miller capacitor with its two 2 MOhm hold resistors make more than half of the estimate. The drawn cells are shown in okeref_cgen.png, okeref_comp.png and okeref_rref.png beside this file.
+
+## Model
+
+models/okeref.va is a Verilog-A model of the macro with the same pins, for chip-level decks. It gives the level against temperature, supply and trim code, the output impedance and the output noise, and its parameters come from the model bench at each corner. The README's Model section lists its parameters and how a deck loads it. A fitted card is left in build/signoff/okeref/spec/model/CORNER/okeref_fit.inc by each sign-off run, and none is committed.
