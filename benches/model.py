@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
 """Verilog-A model of Okeref: block runs, fit, comparison with the whole circuit, model samples."""
 
-import cmath
 import math
-import re
 import subprocess
 import sys
 import time
@@ -166,6 +164,9 @@ def alter(spice, targets, value):
 
 
 # block runs
+CORE_IOP = tuple(probe.replace("xdut.", "") for probe in IOP)
+
+
 def core_deck():
     lines = [
         ".option klu",
@@ -176,15 +177,12 @@ def core_deck():
         "xstartup avdd 0 sense iop okeref_startup",
         f"xrref {' '.join(TAPS)} bot 0 okeref_rref",
         "xcomp bot fb vout 0 okeref_comp",
-        # the buffer's input pair and bias diode, held where they sit in the whole circuit
+        # the buffer's output and its bias diode, held where they sit in the whole circuit
         "vvout vout 0 1.0",
         "vbufbias bufbias 0 0.8",
     ]
-    saves = [f"v({tap})" for tap in TAPS] + ["v(bot)", "v(fb)", "v(avdd)", *(probe.replace("xdut.", "") for probe in IOP)]
+    saves = [f"v({tap})" for tap in TAPS] + ["v(bot)", "v(fb)", "v(avdd)", *CORE_IOP]
     return write_deck("core", "Okeref core: generator, mirror, R_ref and compensator", lines, saves, whole=False)
-
-
-CORE_IOP = tuple(probe.replace("xdut.", "") for probe in IOP)
 
 
 def core_runs():
@@ -212,8 +210,8 @@ def core_runs():
         stage("core with each device group moved by one sigma")
         effects = {}
         baseline = group_point(spice)
-        for name, (targets, nominal, moved, where) in groups(environment("SIGNOFF_NETLIST")).items():
-            alter(spice, targets, moved)
+        for name, (targets, nominal, shifted, where) in groups(environment("SIGNOFF_NETLIST")).items():
+            alter(spice, targets, shifted)
             moved = group_point(spice)
             alter(spice, targets, nominal)
             effects[name] = (*group_effect(moved, baseline), where)
@@ -345,13 +343,19 @@ def whole_noise_runs():
     deck = write_deck("noise", "Okeref whole circuit noise and output impedance", lines, ("v(vout)", "onoise_spectrum", "onoise_total"))
     with Ngspice(deck) as spice:
         stage("whole circuit noise and output impedance")
-        spice.apply(32)
-        table = spice.deck.with_name("noise_density.txt")
-        table.unlink(missing_ok=True)
-        spice.solve(f"noise v(vout) vavdd {NOISE_SWEEP}", "setplot noise1", f"wrdata {table.name} onoise_spectrum")
-        frequencies, density = read_columns(table, ["frequency", "onoise_spectrum"])
-        spice.send("alter vavdd acmag=0", "alter iout acmag=1")
-        impedance = impedances(spice, "whole_impedance.txt")
+        return noise_and_impedance(spice, "")
+
+
+def noise_and_impedance(spice, prefix):
+    """Output noise density at code 32, then |Z| of the output, with avdd as the noise input."""
+    spice.apply(32)
+    table = spice.deck.with_name(f"{prefix}noise_density.txt")
+    table.unlink(missing_ok=True)
+    spice.solve(f"noise v(vout) vavdd {NOISE_SWEEP}", "setplot noise1", f"wrdata {table.name} onoise_spectrum")
+    frequencies, density = read_columns(table, ["frequency", "onoise_spectrum"])
+    spice.send("alter vavdd acmag=0", "alter iout acmag=1")
+    impedance = impedances(spice, f"{prefix}impedance.txt")
+    spice.send("alter vavdd acmag=1", "alter iout acmag=0")
     return frequencies, density, impedance
 
 
@@ -450,18 +454,12 @@ def model_runs(card, osdi, codes, effects, vn):
             sweeps[code] = (np.array(temperature), np.array(avdd), np.array(vout))
 
         stage("model noise and output impedance")
-        spice.apply(32)
-        spice.send(f"alter vavdd dc={TRIM_SUPPLY}")
-        spice.solve(f"option temp={environment('SIGNOFF_TEMP')}", "op")
-        table = spice.deck.with_name("model_noise_density.txt")
-        table.unlink(missing_ok=True)
-        spice.solve(f"noise v(vout) vavdd {NOISE_SWEEP}", "setplot noise1", f"wrdata {table.name} onoise_spectrum")
-        frequencies, density = read_columns(table, ["frequency", "onoise_spectrum"])
-        spice.send("alter vavdd acmag=0", "alter iout acmag=1")
-        impedance = impedances(spice, "model_impedance.txt")
+        # the corner's temperature and supply, as the whole circuit's noise deck runs
+        spice.send(f"option temp={environment('SIGNOFF_TEMP')}", f"alter vavdd dc={environment('SIGNOFF_VDD')}")
+        frequencies, density, impedance = noise_and_impedance(spice, "model_")
 
         stage(f"{SAMPLES} model samples through the production trim")
-        spice.send("alter iout acmag=0")
+        spice.send(f"alter vavdd dc={TRIM_SUPPLY}")
         figures = yield_samples(spice, effects, vn)
     return sweeps, (frequencies, density), impedance, figures
 
