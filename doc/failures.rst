@@ -81,7 +81,7 @@ During a 10 us ramp at tt the output rose to 1.65 V at 7.5 us, before the buffer
 Trim codes as one DC sweep
 --------------------------
 
-The trim bench now steps the code as one DC sweep of a source that drives the six pins through bit functions, so the circuit and its mismatch draw stay loaded. Each change of code still flips the level inputs' keepers, which are latches, and ngspice solves almost every new code through gmin stepping again (59 of 64 codes at tt, schematic core, ``signoff sim signoff/okeref.toml trim --corner tt``). Two variants were tried and dropped, both on the extracted core at tt. Finer steps of the sweep took longer, and 64 operating points changed by ``alter`` took about 7.5 s a code against about 5 s in the sweep. A sweep in Gray order, one pin a step, needed gmin stepping at fewer codes but lost the same crossing as below. In the last whole CI run the bench took about 8 minutes a corner on the extracted core, on a machine running eight benches at once, against about 11 minutes a corner for the first cut's 64 operating points with a reset before each.
+The trim bench now steps the code as one DC sweep of a source that drives the six pins through bit functions, so the circuit and its mismatch draw stay loaded. Each change of code still flips the level inputs' keepers, which are latches, and ngspice solves almost every new code through gmin stepping again (59 of 64 codes at tt, schematic core, ``signoff sim signoff/okeref.toml trim --corner tt``). Two variants were tried and dropped, both on the extracted core at tt. Finer steps of the sweep took longer, and 64 operating points changed by ``alter`` took about 7.5 s a code against about 5 s in the sweep. A sweep in Gray order, one pin a step, needed gmin stepping at fewer codes but lost the same crossing as below. In the whole CI run before the DC decks used KLU the bench took about 8 minutes a corner on the extracted core, on a machine running eight benches at once, against about 11 minutes a corner for the first cut's 64 operating points with a reset before each.
 
 Trim codes lost at sf, 85 C and 3.6 V
 -------------------------------------

@@ -19,7 +19,7 @@ The reference is current-mode. A compensated npn13G2 current generator makes a c
 
 ## Results
 
-Every figure below comes from the last whole run of `.ci/run` on a clean clone (`signoff run` on the four configurations in signoff/, 16.5 minutes on 8 cores), where all four ended in SIGNOFF PASS. okeref_cgen, okeref_comp and okeref_rref are drawn, and every bench of the whole reference simulates their extracted netlists (capacitance only), while the mirror, bias, start-up, tree, filter and buffer stay schematic with estimated wire loads. signoff prints such rows as "met on the schematic", because six blocks have no layout. The level and tc rows draw 30 fixed-seed mismatch samples at each of tt, slow_cold and fast_hot, and every other row runs at those three corners and at slow_cold_fast_passives (ss transistors with bcs passives, -40 C, 3.0 V), a corner of the project's own. The model rows compare the fitted Verilog-A model with the whole transistor circuit at each corner.
+Every figure below comes from the last whole run of `.ci/run` on a clean clone (`signoff run` on the four configurations in signoff/, 16.6 minutes on 8 cores), where all four ended in SIGNOFF PASS. okeref_cgen, okeref_comp and okeref_rref are drawn, and every bench of the whole reference simulates their extracted netlists (capacitance only), while the mirror, bias, start-up, tree, filter and buffer stay schematic with estimated wire loads. signoff prints such rows as "met on the schematic", because six blocks have no layout. The level and tc rows draw 30 fixed-seed mismatch samples at each of tt, slow_cold and fast_hot, and every other row runs at those three corners and at slow_cold_fast_passives (ss transistors with bcs passives, -40 C, 3.0 V), a corner of the project's own. The model rows compare the fitted Verilog-A model with the whole transistor circuit at each corner.
 
 | Row | Limit | Worst | Where | Range over corners and samples |
 |---|---|---|---|---|
@@ -168,20 +168,20 @@ make plots      # doc/plot_*.png from the run folders of the last signoff run of
 make test       # layout, extraction, pytest, then signoff run on every configuration in signoff/
 ```
 
-`.ci/run` installs what the tests use (matplotlib too, for the plots), calls `make test`, and prints its wall time and the processor time of everything it ran, the package installs included. Its last whole run on a clean clone took 16.5 minutes on 8 cores and 107.8 core-minutes, so a 2-core machine needs about 55 minutes. The benches of signoff/okeref.toml took, in minutes of run time summed over their runs, from the times of each run folder's files.
+`.ci/run` installs what the tests use (matplotlib too, for the plots), calls `make test`, and prints its wall time and the processor time of everything it ran, the package installs included. Its last whole run on a clean clone took 16.6 minutes on 8 cores and 108.9 core-minutes, so a 2-core machine needs about 55 minutes. An earlier whole run, before a last tidying of the model bench, gave the same figures in every row. The benches of signoff/okeref.toml took, in minutes of run time summed over their runs, from the times of each run folder's files.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| tc | 94 | 26.8 |
-| trim | 4 of 64 codes | 17.7 |
-| level | 94 | 14.5 |
-| start-up | 10 | 10.2 |
-| model | 4 | 9.6 |
-| stability | 12 | 4.8 |
+| tc | 94 | 28.3 |
+| trim | 4 of 64 codes | 17.0 |
+| level | 94 | 16.1 |
+| start-up | 10 | 9.8 |
+| model | 4 | 9.2 |
+| stability | 12 | 4.9 |
 | psrr | 4 | 1.4 |
-| noise | 4 | 0.9 |
+| noise | 4 | 0.8 |
 
-The two planted circuit faults took 145 s of wall time side by side, rerunning the stability bench and the model bench at every corner, and the three analog configurations under 2 minutes together, their DRC about 6 s a cell. The level, tc, trim and model decks solve with KLU, which halved the trim bench against the default solver.
+The two planted circuit faults took 151 s of wall time side by side, rerunning the stability bench and the model bench at every corner, and the three analog configurations under 2 minutes together, their DRC about 6 s a cell. The level, tc, trim and model decks solve with KLU, which halved the trim bench against the default solver.
 
 ## Documents
 
