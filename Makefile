@@ -10,8 +10,9 @@ DRAWN := okeref_cgen okeref_comp okeref_rref
 
 all: level
 
-level: netlists
-	signoff sim $(CONFIG) level --corner tt
+# nominal devices only, in a folder of its own so that the last signoff run's folders stay for plots
+level: netlists layout extracted
+	signoff sim $(CONFIG) level --corner tt --samples 0 --out build/level
 
 netlists: cells/okeref_cgen.spice cells/okeref_rref.spice cells/okeref_tree.spice benches/hazards.inc benches/okeref_probed.inc
 

@@ -1,7 +1,7 @@
-Okeref supply rejection at 1 kHz, code 32, 20 pF load
+Okeref supply rejection of vout and of the buffer input, code 32, 20 pF load
 .include dut.inc
 vavdd avdd 0 dc {vdd} ac 1
-.save v(vout) @n.xdut.xmirror.xcascode_in1.nsg13_hv_pmos[ids] @n.xdut.xmirror.xcascode_in2.nsg13_hv_pmos[ids]
+.save v(vout) v(xdut.inp) @n.xdut.xmirror.xcascode_in1.nsg13_hv_pmos[ids] @n.xdut.xmirror.xcascode_in2.nsg13_hv_pmos[ids]
 
 .control
 set wr_singlescale
@@ -10,12 +10,20 @@ op
 let iop_ua = (@n.xdut.xmirror.xcascode_in1.nsg13_hv_pmos[ids] + @n.xdut.xmirror.xcascode_in2.nsg13_hv_pmos[ids])*1e6
 print iop_ua
 
-ac lin 1 1k 1k
-let psrr_db = -db(v(vout))
-print psrr_db
-
-* the curve for the datasheet, after the figure
+* one sweep for the figures and the curve, ten points a decade through 1, 10 and 100 kHz
 ac dec 10 10 10meg
-wrdata supply_rejection.txt mag(v(vout))
+let vout_db = db(v(vout))
+let inp_db = db(v(xdut.inp))
+meas ac vout_1k find vout_db at=1k
+meas ac vout_10k find vout_db at=10k
+meas ac vout_100k find vout_db at=100k
+meas ac inp_1k_db find inp_db at=1k
+meas ac inp_10k_db find inp_db at=10k
+meas ac inp_100k_db find inp_db at=100k
+let psrr_db = -vout_1k
+let psrr_10k_db = -vout_10k
+let psrr_100k_db = -vout_100k
+print psrr_db psrr_10k_db psrr_100k_db
+wrdata supply_rejection.txt mag(v(vout)) mag(v(xdut.inp))
 .endc
 .end
