@@ -228,17 +228,20 @@ def psrr(root):
     bench = Bench(root, "psrr", CORNERS)
     curves = []
     for corner in CORNERS:
-        frequency, gain = table(bench.folder(corner), "supply_rejection.txt", ["frequency", "mag(v(vout))"])
-        if min(gain) <= 0:
-            raise PlotError(f"{bench.folder(corner) / 'supply_rejection.txt'} holds a gain of zero or less")
-        curves.append((corner, frequency, [-20 * math.log10(value) for value in gain]))
-    return Plot("psrr", bench, "Supply rejection at code 32 into 20 pF", draw_psrr, curves)
+        path = bench.folder(corner) / "supply_rejection.txt"
+        frequency, vout, inp = table(bench.folder(corner), "supply_rejection.txt", ["frequency", "mag(v(vout))", "mag(v(xdut.inp))"])
+        if min(vout + inp) <= 0:
+            raise PlotError(f"{path} holds a gain of zero or less")
+        curves.append((corner, frequency, [-20 * math.log10(value) for value in vout], [-20 * math.log10(value) for value in inp]))
+    return Plot("psrr", bench, "Supply rejection at code 32 into 20 pF, vout solid, buffer input dashed", draw_psrr, curves)
 
 
 def draw_psrr(axes, curves):
-    for corner, frequency, rejection in curves:
-        axes[0].semilogx(frequency, rejection, color=COLOURS[corner], label=corner)
-    axes[0].set_xlabel("Frequency (Hz)", fontsize=8)
+    for corner, frequency, vout, inp in curves:
+        axes[0].semilogx(frequency, vout, color=COLOURS[corner], label=corner)
+        axes[0].semilogx(frequency, inp, "--", color=COLOURS[corner], linewidth=0.7)
+    axes[0].axvspan(10e3, 250e3, color="0.94", zorder=0)
+    axes[0].set_xlabel("Frequency (Hz), the row band shaded", fontsize=8)
     axes[0].set_ylabel("Supply rejection (dB)", fontsize=8)
     legend(axes[0])
 

@@ -34,8 +34,8 @@ TABLES = {
     "noise": ("noise_density.txt", "frequency noise1.onoise_spectrum", [
         "1.0e+01 2.307e-06", "1.0e+03 3.105e-07", "1.0e+05 4.012e-08",
     ]),
-    "psrr": ("supply_rejection.txt", "frequency mag(v(vout))", [
-        "1.0e+01 8.847e-05", "1.0e+03 1.405e-03", "1.0e+07 2.511e-01",
+    "psrr": ("supply_rejection.txt", "frequency mag(v(vout)) mag(v(xdut.inp))", [
+        "1.0e+01 8.847e-05 2.113e-05", "1.0e+03 1.405e-03 4.786e-04", "1.0e+07 2.511e-01 8.913e-04",
     ]),
     "stability": ("loop_gain.txt", "frequency loop_magnitude loop_phase", [
         "1.0e+01 8.898e+04 -5.605e+01", "1.0e+06 1.291e+00 -6.502e+01", "1.0e+09 1.012e-03 -2.403e+02",
@@ -96,6 +96,7 @@ def test_every_plot_is_written(runs):
     ("stability/tt_cload_50p", "delete", "is missing"),
     ("startup/tt_tramp_1m/startup.txt", "time v(vout) v(avdd)=>time v(vout)", "lacks the vector v(avdd)"),
     ("psrr/slow_cold/supply_rejection.txt", "1.405e-03=>1.405e-O3", "is no number"),
+    ("psrr/tt/supply_rejection.txt", " mag(v(xdut.inp))=>", "lacks the vector mag(v(xdut.inp))"),
     ("trim/tt/trim_output.txt", "9.55000000e-01=>nan", "is not finite"),
     ("tc/tt/command.log", "code = 35=>code = 3x5", "is no number"),
 ])
