@@ -171,15 +171,16 @@ def core_deck():
     lines = [
         ".option klu",
         "vavdd avdd 0 {vdd}",
-        "xmirror avdd 0 iop k tap63 fb vcn bufbias sense okeref_mirror",
+        "xmirror avdd 0 iop k tap63 fb vcn bufbias sense vlog okeref_mirror",
         "xcgen k iop vcn 0 okeref_cgen",
         "xbias vcn 0 okeref_bias",
         "xstartup avdd 0 sense iop okeref_startup",
         f"xrref {' '.join(TAPS)} bot 0 okeref_rref",
         "xcomp bot fb vout 0 okeref_comp",
-        # the buffer's output and its bias diode, held where they sit in the whole circuit
+        # the buffer's output, its bias diode and the tree's vlog rail, held where they sit in the whole circuit
         "vvout vout 0 1.0",
         "vbufbias bufbias 0 0.8",
+        "vvlog vlog 0 2.2",
     ]
     saves = [f"v({tap})" for tap in TAPS] + ["v(bot)", "v(fb)", "v(avdd)", *CORE_IOP]
     return write_deck("core", "Okeref core: generator, mirror, R_ref and compensator", lines, saves, whole=False)

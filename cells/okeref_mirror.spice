@@ -1,5 +1,5 @@
 * okeref_mirror: cascoded, degenerated PMOS mirror in units of 10 uA
-.subckt okeref_mirror avdd avss iop k rtop comp bias buf sense
+.subckt okeref_mirror avdd avss iop k rtop comp bias buf sense vlog
 
 * input, two units with the cascode bias resistor
 xdegen_in1 avdd source_in1 avss rppd w=1u l=96u ; 25 kOhm, 0.25 V at 10 uA, so the resistors set the ratio and the PMOS noise is divided down
@@ -57,7 +57,13 @@ xcascode_bias bias iop drain_bias avdd sg13_hv_pmos w=20u l=1u
 xcascode_buf buf iop drain_buf avdd sg13_hv_pmos w=20u l=1u
 xcascode_sense sense iop drain_sense avdd sg13_hv_pmos w=20u l=1u
 
-* gate lines
-xwire_gate gate avss cparasitic c=50f
-xwire_iop iop avss cparasitic c=50f
+* vlog rail in the tree's strip, one unit
+xdegen_rail avdd source_rail avss rppd w=1u l=96u
+xmain_rail drain_rail gate source_rail avdd sg13_hv_pmos w=40u l=2u
+xcascode_rail vlog iop drain_rail avdd sg13_hv_pmos w=20u l=1u ; saturated up to about 2.3 V at slow_cold, holds vlog's low-frequency ripple near -80 dB
+
+* Gate lines, routed over an avdd plate. A load to avss makes them lag avdd in the row band, and every
+* output's current then carries the ripple, which put tap63 at -43 dB at 100 kHz.
+xwire_gate gate avdd cparasitic c=50f
+xwire_iop iop avdd cparasitic c=50f
 .ends okeref_mirror

@@ -102,3 +102,18 @@ KLU for the DC decks
 --------------------
 
 The whole circuit's operating point took 6.9 s at tt with the default sparse solver, 3.1 s of it in loading the devices and 2.3 s in factoring. With KLU it took 4.7 s and the output agreed to 2 nV over five trim codes. A 64-code trim sweep at tt then took about 4 minutes on the extracted core (``signoff sim signoff/okeref.toml trim --corner tt``), and in the next clean-clone CI run the trim bench took 17.7 minutes over its four corners against 35 minutes in the run before. The level, tc, trim and model decks solve with KLU. The noise, supply rejection, stability and start-up decks keep the default solver, because KLU breaks ``.noise`` and those decks were not tried with it.
+
+Supply ripple on vlog reached the taps
+--------------------------------------
+
+vlog was 0.8 of avdd from an rppd divider, so it carried nearly all of the supply ripple (-5 dB at 100 kHz), and the tree's PMOS wells and code lines coupled it into every tap. The buffer input inp sat at -46.9 dB at 10 kHz and -40.1 dB at 100 kHz at tt (``signoff sim signoff/okeref.toml psrr --corner tt``, extracted core). vlog is now one 10 uA unit of the cascoded mirror into nine rppd strips of 25 kOhm to avss with 1 pF on it, so it is referred to avss and sits at 2.15 to 2.22 V over the corners, 0.33 V or more above tap63. Its ripple is -79 to -85 dB at 100 Hz over the four corners, and -61 dB at 10 kHz and -42 dB at 100 kHz at tt, from a probe deck that adds vlog and the taps to the psrr deck's sweep (extracted core). Before the next entry's repair, with this rail and 5 pF on vlog, inp was at -49.1 dB at 100 kHz at tt. A 5 pF decoupler moved inp by less than 0.1 dB against 1 pF, so the rail keeps the 1 pF plate.
+
+Mirror gate lines lagging avdd
+------------------------------
+
+With vlog held by a 1 uF test capacitor, inp still sat at -49.7 dB at 100 kHz at tt, because tap63 carried -43 dB. The mirror's gate line and cascode gate line each had a 50 fF wire load to avss, so at 100 kHz the gate line moved about 3 mV against avdd for each volt of ripple, and every output current followed. Both lines are now routed over an avdd plate, with their wire loads to avdd, and the layout of the mirror must keep that plate under them. tap63 then fell to -48.6 dB and inp to -52.4 dB at 100 kHz at tt (probe deck, extracted core), and the psrr deck gave inp at -52.0 to -52.6 dB at 100 kHz over the four corners.
+
+Rail cascode at its edge at slow_cold
+-------------------------------------
+
+At slow_cold (3.0 V, -40 C) the mirror's cascode gate line sits at 1.32 V and tap63 at 1.84 V, so vlog must lie between 2.04 V and the rail cascode's saturation edge, near 2.3 V. With 5 pF on vlog and the gate lines' loads still on avss, ten strips put vlog at 2.47 V there, the cascode went 0.14 V into triode, and vlog carried -35.5 dB of the ripple from 100 Hz up, with inp at -47.5 dB at 100 kHz. Eleven strips (2.64 V) put the main device into triode as well, and vlog followed avdd at -3.4 dB. Nine strips give 2.22 V at slow_cold with 93 mV of saturation margin on the cascode, and 2.15 V at slow_cold_fast_passives, 0.33 V above tap63 (probe deck, extracted core).
