@@ -60,7 +60,7 @@ xcascode_sense sense iop drain_sense avdd sg13_hv_pmos w=20u l=1u
 * vlog rail in the tree's strip, one unit
 xdegen_rail avdd source_rail avss rppd w=1u l=96u
 xmain_rail drain_rail gate source_rail avdd sg13_hv_pmos w=40u l=2u
-xcascode_rail vlog iop drain_rail avdd sg13_hv_pmos w=20u l=1u ; saturated up to about 2.3 V at slow_cold, holds vlog's low-frequency ripple near -80 dB
+xcascode_rail vlog iop drain_rail avdd sg13_hv_pmos w=20u l=1u ; saturated up to about 2.3 V at slow_cold and 2.27 V at ss, 85 C, 3.0 V, holds vlog's low-frequency ripple near -80 dB
 
 * Gate lines, routed over an avdd plate. A load to avss makes them lag avdd in the row band, and every
 * output's current then carries the ripple, which put tap63 at -43 dB at 100 kHz.

@@ -55,7 +55,7 @@ def node(level, index):
 
 # vlog is one unit of the mirror's current in an rppd strip, so it is referred to avss and the cascode
 # holds avdd off it. It must stay 0.2 V above tap63 (1.84 V at slow_cold) and below the rail cascode's
-# saturation edge, about 2.3 V at slow_cold. The strip and its decoupler return on their own port, which
+# saturation edge, which is lowest at ss, 85 C and 3.0 V (about 2.27 V). The strip and its decoupler return on their own port, which
 # the top level wires to avss, so that the rail's return can be routed apart from the inverters' ground.
 def rail():
     lines = ["* vlog rail, fed by one unit of the mirror"]

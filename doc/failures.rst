@@ -113,7 +113,7 @@ Mirror gate lines lagging avdd
 
 With vlog held by a 1 uF test capacitor, inp still sat at -49.7 dB at 100 kHz at tt, because tap63 carried -43 dB. The mirror's gate line and cascode gate line each had a 50 fF wire load to avss, so at 100 kHz the gate line moved about 3 mV against avdd for each volt of ripple, and every output current followed. Both lines are now routed over an avdd plate, with their wire loads to avdd, and the layout of the mirror must keep that plate under them. tap63 then fell to -48.6 dB and inp to -52.4 dB at 100 kHz at tt (probe deck, extracted core), and the psrr deck gave inp at -52.0 to -52.6 dB at 100 kHz over the four corners.
 
-Rail cascode at its edge at slow_cold
--------------------------------------
+Rail cascode at its edge
+------------------------
 
-At slow_cold (3.0 V, -40 C) the mirror's cascode gate line sits at 1.32 V and tap63 at 1.84 V, so vlog must lie between 2.04 V and the rail cascode's saturation edge, near 2.3 V. With 5 pF on vlog and the gate lines' loads still on avss, ten strips put vlog at 2.47 V there, the cascode went 0.14 V into triode, and vlog carried -35.5 dB of the ripple from 100 Hz up, with inp at -47.5 dB at 100 kHz. Eleven strips (2.64 V) put the main device into triode as well, and vlog followed avdd at -3.4 dB. Nine strips give 2.22 V at slow_cold with 93 mV of saturation margin on the cascode, and 2.15 V at slow_cold_fast_passives, 0.33 V above tap63 (probe deck, extracted core).
+At slow_cold (3.0 V, -40 C) the mirror's cascode gate line sits at 1.32 V and tap63 at 1.84 V, so vlog must lie between 2.04 V and the rail cascode's saturation edge, near 2.3 V. With 5 pF on vlog and the gate lines' loads still on avss, ten strips put vlog at 2.47 V there, the cascode went 0.14 V into triode, and vlog carried -35.5 dB of the ripple from 100 Hz up, with inp at -47.5 dB at 100 kHz. Eleven strips (2.64 V) put the main device into triode as well, and vlog followed avdd at -3.4 dB. Nine strips give 2.22 V at slow_cold with 93 mV of saturation margin on the cascode, and 2.15 V at slow_cold_fast_passives, 0.33 V above tap63 (probe deck, extracted core). The cascode's edge is lowest hot, not cold. At ss, 85 C and 3.0 V with wcs passives, vlog rises to 2.26 V and the cascode keeps only 6 mV of margin, so vlog's ripple at 100 Hz is -58.5 dB there, while inp stays at -64.2 dB at 10 kHz and -51.9 dB at 100 kHz (probe deck at slow_cold moved to 85 C). Fewer strips would take that margin from the 0.2 V above tap63, which is a limit, so the rail keeps nine.
