@@ -1,37 +1,50 @@
-* okeref_buffer: unity-gain output buffer, two-stage Miller amplifier
+* okeref_buffer: unity-gain output buffer, two-stage amplifier with cascode compensation
 .subckt okeref_buffer inp fb vout bias avdd avss
+* The Miller capacitor feeds the source of the output-side cascode, not the output device's gate, so the
+* gate stays referred to avdd above the dominant pole and supply ripple does not reach vout through V_SG.
 
-* bias diode and current sinks
-xmbias bias bias avss avss sg13_hv_nmos w=20u l=4u ng=2 ; takes the 10 uA bias at 0.2 V overdrive, so node bias stays near 0.8 V
-xmtail tail bias avss avss sg13_hv_nmos w=16u l=4u ng=2 ; 8 uA tail, 0.8 of the bias diode
-xmsink vout bias avss avss sg13_hv_nmos w=120u l=4u ng=12 ; 60 uA, the 20 uA of Q_C plus 40 uA through the output device
+* bias diode, cascode level and current sinks
+xrlevel bias sink avss rppd w=1u l=96u b=5 ; 150 kOhm, 1.5 V at 10 uA, so the cascode sources sit near 1.3 V at every corner, since I_op times an rppd holds and the cascode V_GS tracks the diode's
+xmbias sink sink avss avss sg13_hv_nmos w=20u l=4u ng=2 ; takes the 10 uA bias at 0.2 V overdrive, so node sink stays near 0.8 V
+xmtail tail sink avss avss sg13_hv_nmos w=16u l=4u ng=2 ; 8 uA tail, 0.8 of the bias diode
+xmsink vout sink avss avss sg13_hv_nmos w=120u l=4u ng=12 ; 60 uA, the 20 uA of Q_C plus 40 uA through the output device
+xbias_cap bias avss cap_cmim w=36u l=36u ; 2 pF on the cascode gate line, without which the 1 ms start-up ramp at tt stopped with "timestep too small" as the loop switched on
 
 * input pair, fb on the diode side
-xmfb load fb tail avss sg13_hv_nmos w=40u l=10u ng=4 ; 400 um2 for flicker noise and offset, its gm of 44 uS sets the white noise
-xminp first inp tail avss sg13_hv_nmos w=40u l=10u ng=4 ; matches xmfb
+xmfb pair_fb fb tail avss sg13_hv_nmos w=40u l=10u ng=4 ; 400 um2 for flicker noise and offset, its gm of 44 uS sets the white noise
+xminp pair_inp inp tail avss sg13_hv_nmos w=40u l=10u ng=4 ; matches xmfb
+
+* cascodes
+xmcascode_fb load bias pair_fb avss sg13_hv_nmos w=20u l=1u ng=2 ; weak inversion for a low source impedance, about 8 kOhm at 4 uA
+xmcascode_inp first bias pair_inp avss sg13_hv_nmos w=20u l=1u ng=2 ; matches xmcascode_fb, its source takes the compensation current
 
 * mirror load
 xmload load load avdd avdd sg13_hv_pmos w=20u l=10u ng=2 ; 0.35 V overdrive keeps the mirror saturated under the output gate, gm half that of the pair
 xmmirror first load avdd avdd sg13_hv_pmos w=20u l=10u ng=2 ; matches xmload
 
 * output stage
-xmout vout first avdd avdd sg13_hv_pmos w=300u l=0.5u ng=30 ; weak inversion at 40 uA for the largest gm, output pole near 2 MHz at 50 pF
+xmout vout first avdd avdd sg13_hv_pmos w=120u l=0.5u ng=12 ; near weak inversion at 40 uA, no wider, because its gm sets the ringing of the loop through the cascode
 
 * output held off until the bias current is there
 xrhold_sense avdd missing avss rppd w=0.5u l=192u b=19 ; 2 MOhm, 1.7 uA at 3.3 V while running
-xmhold_sense missing bias avss avss sg13_hv_nmos w=10u l=4u ; half the bias diode, 5 uA capable, so node missing sits near avss while running and rises once the bias is gone
+xmhold_sense missing sink avss avss sg13_hv_nmos w=10u l=4u ; half the bias diode, 5 uA capable, so node missing sits near avss while running and rises once the bias is gone
 xrhold_gate avdd present avss rppd w=0.5u l=192u b=19 ; 2 MOhm, carries current only while the bias is missing
 xmhold_gate present missing avss avss sg13_hv_nmos w=2u l=1u
 xmhold first present avdd avdd sg13_hv_pmos w=2u l=0.5u ; pulls the output device's gate to avdd, so vout can't follow the supply during a ramp
 
 * compensation
-xnulling first zero avss rppd w=1u l=76u ; 20 kOhm puts a left-half-plane zero near 1.3 MHz that lifts the phase at 50 pF
-xmiller zero vout cap_cmim w=65u l=65u ; 6.3 pF, unity loop gain at 1.1 to 1.5 MHz, bottom plate on the low-impedance output
+xmiller pair_inp vout cap_cmim w=75u l=75u ; 8.4 pF, unity loop gain at 0.7 to 1.0 MHz, bottom plate on the low-impedance output
+xrdamping first damping avss rppd w=1u l=60u ; 16 kOhm damps the loop from vout through xmiller, the cascode and xmout, which rang at 5 to 15 MHz without it
+xcdamping damping avdd cap_cmim w=64u l=64u ; 6.1 pF to avdd, not avss, so the gate still follows the supply
 
 * wire loads
 xwire_first first avss cparasitic c=5f
 xwire_load load avss cparasitic c=5f
 xwire_tail tail avss cparasitic c=5f
+xwire_pair_fb pair_fb avss cparasitic c=5f
+xwire_pair_inp pair_inp avss cparasitic c=10f
+xwire_sink sink avss cparasitic c=5f
+xwire_damping damping avss cparasitic c=5f
 xwire_missing missing avss cparasitic c=5f
 xwire_present present avss cparasitic c=5f
 xwire_plate vout avss cparasitic c=40f

@@ -102,3 +102,23 @@ KLU for the DC decks
 --------------------
 
 The whole circuit's operating point took 6.9 s at tt with the default sparse solver, 3.1 s of it in loading the devices and 2.3 s in factoring. With KLU it took 4.7 s and the output agreed to 2 nV over five trim codes. A 64-code trim sweep at tt then took about 4 minutes on the extracted core (``signoff sim signoff/okeref.toml trim --corner tt``), and in the next clean-clone CI run the trim bench took 17.7 minutes over its four corners against 35 minutes in the run before. The level, tc, trim and model decks solve with KLU. The noise, supply rejection, stability and start-up decks keep the default solver, because KLU breaks ``.noise`` and those decks were not tried with it.
+
+Supply ripple through the buffer's output device
+------------------------------------------------
+
+The psrr deck gave vout at -37.3 and -20.9 dB of avdd at 10 and 100 kHz (tt, extracted core), while the buffer input stood at -46.9 and -40.1 dB, so the buffer itself set the figure in the row band. Its Miller capacitor ran from the PMOS output device's gate to vout. Above the dominant pole that capacitor held the gate at vout, so the supply reached vout through the output device's V_SG, divided only by a loop gain that falls 20 dB a decade. The capacitor now feeds the source of an NMOS cascode over the output-side input device. The gate then sees only the mirror load and the output device's own V_SG, both referred to avdd. The cascodes take their gate from 150 kOhm above the bias diode, so their sources sit near 1.3 V at every corner. With a 1 F capacitor on inp in a scratch copy of the psrr deck, the ripple that the buffer adds is -74.5 to -77.1 dB at 10 kHz and -50.4 to -54.7 dB at 100 kHz over the four corners (``signoff sim`` of that copy, extracted core). The psrr deck itself now gives vout within 0.3 dB of inp at 10 kHz, and psrr_100k follows the input, at 39.4 dB at fast_hot where inp is at -38.3 dB (``signoff sim signoff/okeref.toml psrr``, every corner).
+
+Ringing after a sampling kick
+-----------------------------
+
+The first cascode-compensated buffer passed the stability bench with 80 to 87 degrees, but a 2 pF sampling capacitor switched onto vout made it ring near 7 MHz for about a microsecond, 127 mV above the running value at 20 pF and 511 mV at 5 pF (slow_cold, against 22 and 131 mV for the Miller buffer before it). These runs used a scratch deck of the buffer and Q_C alone, fed by ideal currents, and the whole circuit's kick deck showed the same ringing at slow_cold. Above gm/C_c of the cascode, about 3 MHz, the compensation branch acts as a resistor, so the local loop from vout through the capacitor, the cascode, the gate and the output device holds two integrators and almost no damping. The stability bench's loop gain showed it as a peak at 13 MHz with a gain margin of about 6 dB, which the phase margin does not see. A series 16 kOhm and 6.1 pF from the gate to avdd now damps that loop while the gate stays referred to the supply, the output device is 120 um wide instead of 300 um for less gain in it, and the Miller capacitor grew from 6.3 to 8.4 pF to keep the margin at 50 pF. With 2 pF on the cascode gate line as well (next entry), the same scratch deck gave 8 to 55 mV at 5 pF and 3 to 8 mV at 20 pF over the four corners, and the phase margin is 65.6 to 86.5 degrees (``signoff sim signoff/okeref.toml stability``, every corner).
+
+Start-up stop at tt with the cascode-compensated buffer
+-------------------------------------------------------
+
+With the new buffer but without the 2 pF on the cascode gate line, the 1 ms ramp at tt stopped with "timestep too small" in an m-group HBT of the extracted okeref_cgen at 502 us, with the supply at 1.66 V, where the loop switches on. The Miller buffer passed the same ramp, and its loop switched on at the same supply. A run that saved the buffer's and the core's nodes up to 501.97 us found them moving smoothly, within 3 mV of a run with the 2 pF that then passed, so no circuit fault showed, and the switch-on of the loop, where earlier entries of this file stopped as well, remains the solver's weak point. With the 2 pF every ramp at the four corners passes, the worst settling 0.019% (slow_cold, 10 us) and the highest peak 0.063% (slow_cold, 1 ms) (``signoff sim signoff/okeref.toml startup``, every corner).
+
+Sampling kick in the cold
+-------------------------
+
+A kick of the same kind with another capacitor, line time and switch stopped with "timestep too small" in the start-up detector 6 ns after the second connection at every corner at -40 C. The kick bench ran the Miller buffer's circuit, a scratch copy of the commit before the new buffer, at slow_cold and finished every line, and so did that circuit with a 1 pF capacitor (a dip of 45.3 mV at 20 pF, close to the 46 mV of the failing deck), a switch 2.5 times as wide and 1 ns edges, and the same run with abstol or chgtol at ngspice's defaults. Saved nodes of the new circuit at slow_cold and slow_cold_fast_passives show the detector saturated through every kick. Its base (sense) dips by 13 to 16 mV and its collector (start) rises by at most 4 mV from 8 mV, so the injector stays off and the circuit does not fail there. The failing deck could not be rebuilt to make it recur, so the failure is taken as the solver's with that deck. benches/kick.sp needs no options of its own beyond the project's. It passes at every corner of the project and at the crossings sf_cold and fs_cold (kick_settle at most 0.00006% there, ``signoff sim benches/crossings.toml kick --corner sf_cold,fs_cold``).
