@@ -3,6 +3,8 @@ Okeref start-up from 0 V supply, code 32, 20 pF load
 .param tramp=10u
 .csparam tramp={tramp}
 vavdd avdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+* reltol=1e-4 as in the first cut, because SG13G2 transients often stop with "timestep too small" at tighter ones
+.option reltol=1e-4
 .save v(vout) i(vavdd) v(xdut.xstartup.start)
 .save @n.xdut.xmirror.xcascode_in1.nsg13_hv_pmos[ids] @n.xdut.xmirror.xcascode_in2.nsg13_hv_pmos[ids]
 

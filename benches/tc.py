@@ -5,6 +5,7 @@ import sys
 
 from ngspice_pipe import IOP, Ngspice, SimulationError, check_iop, environment, number, trim_part, write_deck
 from okeref.tcbox import TcBoxError, box_tc
+from okeref.tckink import TcKinkError, kink_uv
 from okeref.trim import TrimError
 
 TRIM_TEMPERATURE = 27
@@ -33,7 +34,10 @@ def main():
 
     temperatures, vout = temperatures[::-1], vout[::-1]
     iop = [(first + second) * 1e6 for first, second in zip(*iop)][::-1]
+    kink, kink_temperature = kink_uv(temperatures, vout)
     print(f"tc_ppm = {box_tc(temperatures, vout):.3f}")
+    print(f"kink_uv = {kink:.3f}")
+    print(f"kink_temp_c = {kink_temperature:g}")
     print(f"code = {result.code}")
     print(f"vout_min_v = {min(vout):.6f}")
     print(f"vout_max_v = {max(vout):.6f}")
@@ -45,5 +49,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, TrimError, TcBoxError) as error:
+    except (SimulationError, TrimError, TcBoxError, TcKinkError) as error:
         sys.exit(f"tc: {error}")
