@@ -3,8 +3,10 @@ Okeref start-up from 0 V supply, code 32, 20 pF load
 .param tramp=10u
 .csparam tramp={tramp}
 vavdd avdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
-* reltol=1e-4 as in the first cut, because SG13G2 transients often stop with "timestep too small" at tighter ones
-.option reltol=1e-4
+* The loop snaps on within about 0.2 us once the supply gives the mirror headroom. The extracted core's
+* 1 ms ramp at ss, 85 C and 3.0 V stopped there with the default solver at reltol 1e-4 and with either
+* solver at 1e-6, and passed with KLU at 1e-4, which the transient therefore uses.
+.option klu reltol=1e-4
 .save v(vout) i(vavdd) v(xdut.xstartup.start)
 .save @n.xdut.xmirror.xcascode_in1.nsg13_hv_pmos[ids] @n.xdut.xmirror.xcascode_in2.nsg13_hv_pmos[ids]
 

@@ -10,7 +10,16 @@ from okeref.trim import TrimError
 
 TRIM_TEMPERATURE = 27
 TRIM_SUPPLY = 3.3
-SWEEP = (85, -40, -5)
+# both legs start from the grid point nearest the trim temperature
+SWEEP_UP = (25, 85, 5)
+SWEEP_DOWN = (25, -40, -5)
+VECTORS = ("v(vout)", *IOP, "v(avdd)")
+
+
+def write_table(path, names, columns):
+    """The whole sweep from cold to hot, in the layout of ngspice's wrdata."""
+    rows = [" ".join(f"{value: .10e}" for value in row) for row in zip(*columns)]
+    path.write_text("\n".join([" ".join(names), *rows]) + "\n")
 
 
 def main():
@@ -24,16 +33,20 @@ def main():
             check_iop(currents, " at the trim")
             raise failure
 
-        # Sweep from hot to cold. A sweep's first point starts from nothing, and that start
-        # is slower and less sure at -40 C than at 85 C.
+        # A sweep's first point starts from nothing, and that start failed at 85 C and 3.0 V on sf
+        # for one code in four. Each leg therefore starts near the trim temperature, where the
+        # trim's own operating points converged, and reaches the ends by continuation.
         spice.send(f"alter vavdd dc={supply}")
-        temperatures, vout, *iop, avdd = spice.temperature_sweep(*SWEEP, "v(vout)", *IOP, "v(avdd)")
+        down = spice.temperature_sweep(*SWEEP_DOWN, *VECTORS, name="sweep_down.txt")
+        up = spice.temperature_sweep(*SWEEP_UP, *VECTORS, name="sweep_up.txt")
         spice.print_aids()
+    columns = [low[::-1] + high[1:] for low, high in zip(down, up)]
+    write_table(deck.with_name("sweep.txt"), ("temp-sweep", *VECTORS), columns)
+    temperatures, vout, *iop, avdd = columns
     if any(abs(value - supply) > 1e-6 for value in avdd):
         raise SimulationError(f"the sweep ran at {avdd[0]} V, not at the corner's {supply} V")
 
-    temperatures, vout = temperatures[::-1], vout[::-1]
-    iop = [(first + second) * 1e6 for first, second in zip(*iop)][::-1]
+    iop = [(first + second) * 1e6 for first, second in zip(*iop)]
     kink, kink_temperature = kink_uv(temperatures, vout)
     print(f"tc_ppm = {box_tc(temperatures, vout):.3f}")
     print(f"kink_uv = {kink:.3f}")
