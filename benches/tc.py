@@ -10,16 +10,7 @@ from okeref.trim import TrimError
 
 TRIM_TEMPERATURE = 27
 TRIM_SUPPLY = 3.3
-# both legs start from the grid point nearest the trim temperature
-SWEEP_UP = (25, 85, 5)
-SWEEP_DOWN = (25, -40, -5)
-VECTORS = ("v(vout)", *IOP, "v(avdd)")
-
-
-def write_table(path, names, columns):
-    """The whole sweep from cold to hot, in the layout of ngspice's wrdata."""
-    rows = [" ".join(f"{value: .10e}" for value in row) for row in zip(*columns)]
-    path.write_text("\n".join([" ".join(names), *rows]) + "\n")
+SWEEP = (-40, 85, 5)
 
 
 def main():
@@ -33,16 +24,11 @@ def main():
             check_iop(currents, " at the trim")
             raise failure
 
-        # A sweep's first point starts from nothing, and that start failed at 85 C and 3.0 V on sf
-        # for one code in four. Each leg therefore starts near the trim temperature, where the
-        # trim's own operating points converged, and reaches the ends by continuation.
+        # Sweep from cold to hot. A sweep's first point starts from nothing, and on sf transistors
+        # at 3.0 V that start failed at 16 of the 64 codes at 85 C and at none at -40 C.
         spice.send(f"alter vavdd dc={supply}")
-        down = spice.temperature_sweep(*SWEEP_DOWN, *VECTORS, name="sweep_down.txt")
-        up = spice.temperature_sweep(*SWEEP_UP, *VECTORS, name="sweep_up.txt")
+        temperatures, vout, *iop, avdd = spice.temperature_sweep(*SWEEP, "v(vout)", *IOP, "v(avdd)")
         spice.print_aids()
-    columns = [low[::-1] + high[1:] for low, high in zip(down, up)]
-    write_table(deck.with_name("sweep.txt"), ("temp-sweep", *VECTORS), columns)
-    temperatures, vout, *iop, avdd = columns
     if any(abs(value - supply) > 1e-6 for value in avdd):
         raise SimulationError(f"the sweep ran at {avdd[0]} V, not at the corner's {supply} V")
 

@@ -102,3 +102,22 @@ KLU for the DC decks
 --------------------
 
 The whole circuit's operating point took 6.9 s at tt with the default sparse solver, 3.1 s of it in loading the devices and 2.3 s in factoring. With KLU it took 4.7 s and the output agreed to 2 nV over five trim codes. A 64-code trim sweep at tt then took about 4 minutes on the extracted core (``signoff sim signoff/okeref.toml trim --corner tt``), and in the next clean-clone CI run the trim bench took 17.7 minutes over its four corners against 35 minutes in the run before. The level, tc, trim and model decks solve with KLU. The noise, supply rejection, stability and start-up decks keep the default solver, because KLU breaks ``.noise`` and those decks were not tried with it.
+
+DC solutions stopped short of the true one
+------------------------------------------
+
+With reltol=1e-4 in the spice options, ngspice accepted DC solutions up to about 80 uV from the true ones. The temperature sweep with nominal devices showed it as a step between two neighbouring points, whose size and place changed from run to run. The largest distance of a sweep point from the line through its two neighbours (tc.kink_uv, from okeref/tckink.py) was 51.7 uV at -30 C at tt, 51.1 uV at -35 C at slow_cold and 51.3 uV at -25 C at fast_hot. Every analysis now solves at reltol=1e-6 in the spice options, and the start-up deck sets its own tolerance for its transient. The same three runs then gave 5.1, 4.9 and 5.4 uV, each at 80 C, where the curve's own curvature grows towards the hot end, and the distance changes smoothly from point to point along the whole sweep. Each run took 15 to 17 s at either tolerance. The box figures moved from 4.909, 17.545 and 14.488 ppm/C to 4.459, 17.082 and 14.124 ppm/C. Both sets of runs were ``signoff sim signoff/okeref.toml tc --corner tt,slow_cold,fast_hot --samples 0`` on the extracted core, with the sweep still run from 85 C down to -40 C. The row tc_kink holds the kink to 10 uV at every sample.
+
+1 ms ramp stopped at the loop's snap at ss and 85 C
+---------------------------------------------------
+
+The 1 ms start-up ramp at ss, 85 C and 3.0 V with wcs passives stopped with "timestep too small" at 524.6 us, at a supply of 1.574 V, in an m-group HBT of the extracted okeref_cgen (``signoff sim signoff/okeref.toml startup --corner slow_cold --at temp=85 --at tramp=1m``). The same ramp on the schematic core passed, settled within 0.0005% with a peak 0.098% above the final value (the same command with ``--schematic``). A copy of the deck that saved the core's nodes showed what happens there. Until the supply reaches about 1.57 V the mirror has too little headroom, and the loop stays below its unstable equilibrium, with node k creeping up to 0.45 V and the m-group emitter at a few millivolts while the injector holds the mirror's gate line at 0.77 V. Then the loop snaps on. On the schematic core the m-group emitter rose from 4 mV to 150 mV within about 0.15 us, and the detector cut the injection about 10 ns later. ngspice integrates that snap only just. On the extracted core the run stopped at the start of the snap with the default solver at reltol 1e-4, and at its end, in the start-up detector, at 1e-6 with either solver. It passed with the default solver at 1e-5, with KLU at 1e-4, and with the default solver at 1e-4 once the extracted capacitors of okeref_cgen under 0.1 fF were left out. Leaving out only the capacitors of the rppd bodies, which Magic extracts as floating nodes, did not help.
+
+The start-up deck now solves its transient with KLU at reltol 1e-4, in an option line of its own. With it all 25 start-up runs at the five CI corners passed (both ramps, and the 1 ms ramp at -40 C and at 85 C, ``signoff sim signoff/okeref.toml startup --corner tt,slow_cold,fast_hot,slow_cold_fast_passives,sf_cold --samples 0``), and so did the 1 ms ramp at the other four crossings. The case itself settled within 0.0004% with a peak of 0.098%. A run took 25 to 45 s, against 59 s on average in the last whole CI run with the default solver. The snap stays in the circuit and its integration has little margin, so a change of the start-up or the mirror can bring the failure back. The row startup_slow_hot runs the case in CI.
+
+First point of the temperature sweep at sf and 3.0 V
+----------------------------------------------------
+
+The tc bench on sf transistors at 3.0 V with typical passives trimmed to code 35 and then failed the first point of its sweep, 85 C, through dynamic gmin, true gmin and source stepping (``signoff sim benches/crossings.toml tc --corner sf_cold --samples 0``, which sweeps at 3.0 V whatever the corner's temperature). The last node voltages held Newton iterates of kilovolts on the taps and on the tree's inner nodes, with r3_cmc's vmax warnings across R_ref, and source stepping ended on a singular matrix at the noise node NOI of a tree gate's NMOS. The solution exists, since a DC sweep of the supply from 3.3 to 3.0 V at 85 C and code 35 solved every point and put the buffer's input on tap35. An operating point solved from nothing at 85 C and 3.0 V failed at 16 of the 64 codes, with KLU and with the default solver alike, and at 25 C and 3.0 V it failed at 20 of them. gmin at 1e-11 and 1e-10, gminfactor=3 (23 of 64 codes failed), itl1=400, gshunt=1e-12, pivrel=0.1 and direct iteration from the trim's solution did not mend it. These runs were copies of the tc bench's deck at sf, extracted core.
+
+The tc bench now sweeps from -40 C up to 85 C. An operating point solved from nothing at -40 C and 3.0 V on sf converged at all 64 codes, and the sweep from -40 C reached 85 C at each of the 16 codes that failed from nothing at 85 C and at 4 of the 20 that failed at 25 C (copies of the deck again). The bench passed at all five CI corners and the four other crossings. The upward sweep is slower. At tt in one process it took 17.6 s against 7.2 s for the downward one, because a few of its steps in the heat lose their continuation with a singular matrix at an internal node of an R_main unit, and ngspice solves them from nothing again. Starting both legs at 25 C cost as much and left a start that failed at 20 of the 64 codes. This mends the case and not its cause. An operating point solved from nothing at 25 C or 85 C on sf transistors fails at about a quarter of the codes, so the level bench, the trim bench and the heat of this sweep can meet it again once a sample or a change of the circuit moves the code. The corner sf_cold of signoff/okeref.toml and its row tc_sf run the case in CI.
