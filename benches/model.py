@@ -22,7 +22,7 @@ TRIM_SUPPLY = 3.3
 
 # core and buffer sweeps for the fit, and the whole circuit's for the comparison
 FIT_SWEEP = (85, -40, -5)
-COMPARISON_SWEEP = (85, -40, -5)
+COMPARISON_SWEEP = (-40, 85, 5)
 # A moved group shifts the level by nearly a straight line in temperature, so its ends suffice.
 GROUP_SWEEP = (85, -40, -125)
 

@@ -5,11 +5,12 @@ import sys
 
 from ngspice_pipe import IOP, Ngspice, SimulationError, check_iop, environment, number, trim_part, write_deck
 from okeref.tcbox import TcBoxError, box_tc
+from okeref.tckink import TcKinkError, kink_uv
 from okeref.trim import TrimError
 
 TRIM_TEMPERATURE = 27
 TRIM_SUPPLY = 3.3
-SWEEP = (85, -40, -5)
+SWEEP = (-40, 85, 5)
 
 
 def main():
@@ -23,17 +24,19 @@ def main():
             check_iop(currents, " at the trim")
             raise failure
 
-        # Sweep from hot to cold. A sweep's first point starts from nothing, and that start
-        # is slower and less sure at -40 C than at 85 C.
+        # Sweep from cold to hot. A sweep's first point starts from nothing, and on sf transistors
+        # at 3.0 V that start failed at 16 of the 64 codes at 85 C and at none at -40 C.
         spice.send(f"alter vavdd dc={supply}")
         temperatures, vout, *iop, avdd = spice.temperature_sweep(*SWEEP, "v(vout)", *IOP, "v(avdd)")
         spice.print_aids()
     if any(abs(value - supply) > 1e-6 for value in avdd):
         raise SimulationError(f"the sweep ran at {avdd[0]} V, not at the corner's {supply} V")
 
-    temperatures, vout = temperatures[::-1], vout[::-1]
-    iop = [(first + second) * 1e6 for first, second in zip(*iop)][::-1]
+    iop = [(first + second) * 1e6 for first, second in zip(*iop)]
+    kink, kink_temperature = kink_uv(temperatures, vout)
     print(f"tc_ppm = {box_tc(temperatures, vout):.3f}")
+    print(f"kink_uv = {kink:.3f}")
+    print(f"kink_temp_c = {kink_temperature:g}")
     print(f"code = {result.code}")
     print(f"vout_min_v = {min(vout):.6f}")
     print(f"vout_max_v = {max(vout):.6f}")
@@ -45,5 +48,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, TrimError, TcBoxError) as error:
+    except (SimulationError, TrimError, TcBoxError, TcKinkError) as error:
         sys.exit(f"tc: {error}")
