@@ -1,6 +1,9 @@
 Okeref sampling kick, a 2 pF column capacitor connected to vout once a line, code 32, load cload
 .include dut.inc
 vavdd avdd 0 {vdd}
+* The transient keeps reltol=1e-4, as the start-up deck does. At 1e-6 it stopped 0.5 ns after its start,
+* in the saturated start-up detector, at every corner.
+.option reltol=1e-4
 
 * column ADC sampling capacitor, emptied to avss between lines
 csample sample 0 2p

@@ -8,7 +8,6 @@ xrlevel bias sink avss rppd w=1u l=96u b=5 ; 150 kOhm, 1.5 V at 10 uA, so the ca
 xmbias sink sink avss avss sg13_hv_nmos w=20u l=4u ng=2 ; takes the 10 uA bias at 0.2 V overdrive, so node sink stays near 0.8 V
 xmtail tail sink avss avss sg13_hv_nmos w=16u l=4u ng=2 ; 8 uA tail, 0.8 of the bias diode
 xmsink vout sink avss avss sg13_hv_nmos w=120u l=4u ng=12 ; 60 uA, the 20 uA of Q_C plus 40 uA through the output device
-xbias_cap bias avss cap_cmim w=36u l=36u ; 2 pF on the cascode gate line, without which the 1 ms start-up ramp at tt stopped with "timestep too small" as the loop switched on
 
 * input pair, fb on the diode side
 xmfb pair_fb fb tail avss sg13_hv_nmos w=40u l=10u ng=4 ; 400 um2 for flicker noise and offset, its gm of 44 uS sets the white noise

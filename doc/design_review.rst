@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work by reviewers who had no part in it, and reviewed a second time by reading the plan against the specification. Each finding below names its failing case, its severity, the fix taken into the design, and the test or run that covers it. Rows 12 and 13 come from the second reading. Rows 14 to 24 come from a second review, of the layout and model plan together with the first cut, whose findings 12 to 22 they are in that order.
+The plan was reviewed before design work by reviewers who had no part in it, and reviewed a second time by reading the plan against the specification. Each finding below names its failing case, its severity, the fix taken into the design, and the test or run that covers it. Rows 12 and 13 come from the second reading. Rows 14 to 24 come from a second review, of the layout and model plan together with the first cut, whose findings 12 to 22 they are in that order. Rows 25 to 29 come from a third review, of the row band, standby and the 0.6 V output together with the built circuit, whose findings 23, 24, 29, 30 and 31 they are in that order. Its findings 25 to 28 concern standby, which is not built yet, and signoff/pending lists them.
 
 .. list-table::
    :header-rows: 1
@@ -132,3 +132,28 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - serious
      - Operating points start with gmin stepping on a 1 TOhm shunt with no retries, the trim bench steps its codes in one DC sweep, the DC decks use the KLU solver, and the first circuit fault aims at the short stability bench.
      - the core-minutes of the whole .ci/run, from its own log, in the README
+   * - 25
+     - reltol=1e-4 let a DC solution stop up to about 80 uV from the true one. The tc sweep had slope jumps of 20 uV/C at temperatures that moved from run to run, inside trim_step's margin of 37 uV and model_agreement's 67 to 108 uV.
+     - serious
+     - Every analysis solves at reltol=1e-6, and only the start-up and kick transients keep 1e-4 in their own decks. The tc bench prints the largest distance of a sweep point from the line through its neighbours (okeref/tckink.py, with tests/test_tckink.py).
+     - row tc_kink (tc.kink_uv at most 10 uV, every corner and sample); the figures before and after in doc/failures.rst
+   * - 26
+     - Row banding. The reference rejected 37 dB of avdd at 10 kHz and 21 dB at 100 kHz. The buffer input already carried -47 and -40 dB, because vlog was 0.8 of avdd and the tree coupled it into the taps, and the buffer's output device let avdd through its V_SG above the dominant pole.
+     - serious
+     - vlog is one mirror unit into rppd strips to avss, and the mirror's gate lines are routed over avdd. The buffer's Miller capacitor feeds the source of a first-stage cascode, so the output device's gate stays referred to avdd. The psrr bench prints inp beside vout from one sweep.
+     - rows psrr_10k and psrr_100k (at least 40 dB, every corner), figures inp_10k_db and inp_100k_db of the psrr bench
+   * - 27
+     - The 1 ms ramp at ss, 85 C, 3.0 V with wcs passives and HBTs stopped with "timestep too small" at a supply near 1.57 V in an m-group HBT of the extracted okeref_cgen, where the loop snaps on in about 0.15 us.
+     - serious
+     - The start-up transient solves with KLU at reltol=1e-4, which passes the snap. The snap stays in the circuit (doc/failures.rst).
+     - row startup_slow_hot (slow_cold moved to 85 C, 1 ms ramp); doc/crossings.rst
+   * - 28
+     - The tc bench at sf and 3.0 V failed the first point of its sweep at 85 C in gmin, true gmin and source stepping. Solving from zero there fails at about a quarter of the codes at 25 and 85 C, while every code solves from zero at -40 C.
+     - serious
+     - The sweep starts at -40 C and rises to 85 C, each point solved from the one before.
+     - row tc_sf at the corner sf_cold (sf, -40 C, 3.0 V) of signoff/okeref.toml; doc/crossings.rst
+   * - 29
+     - A column ADC's sampling kick on vout, a small capacitor emptied between lines and connected once a line, stopped a transient with "timestep too small" in the start-up detector in the cold, and no bench applied a transient load.
+     - serious
+     - A kick bench with a 2 pF capacitor through an sg13_hv transmission gate at 20 and 50 pF. The detector stays saturated through every kick and the injector off, so the circuit does not fail there. The failing deck could not be rebuilt, and the kick transient keeps reltol=1e-4, at which it passes at every corner.
+     - row kick_settle (within 0.1% 2 us after each connection, every corner), figure kick.dip_mv

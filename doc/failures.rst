@@ -126,12 +126,12 @@ The psrr deck gave vout at -37.3 and -20.9 dB of avdd at 10 and 100 kHz (tt, ext
 Ringing after a sampling kick
 -----------------------------
 
-The first cascode-compensated buffer passed the stability bench with 80 to 87 degrees, but a 2 pF sampling capacitor switched onto vout made it ring near 7 MHz for about a microsecond, 127 mV above the running value at 20 pF and 511 mV at 5 pF (slow_cold, against 22 and 131 mV for the Miller buffer before it). These runs used a scratch deck of the buffer and Q_C alone, fed by ideal currents, and the whole circuit's kick deck showed the same ringing at slow_cold. Above gm/C_c of the cascode, about 3 MHz, the compensation branch acts as a resistor, so the local loop from vout through the capacitor, the cascode, the gate and the output device holds two integrators and almost no damping. The stability bench's loop gain showed it as a peak at 13 MHz with a gain margin of about 6 dB, which the phase margin does not see. A series 16 kOhm and 6.1 pF from the gate to avdd now damps that loop while the gate stays referred to the supply, the output device is 120 um wide instead of 300 um for less gain in it, and the Miller capacitor grew from 6.3 to 8.4 pF to keep the margin at 50 pF. With 2 pF on the cascode gate line as well (next entry), the same scratch deck gave 8 to 55 mV at 5 pF and 3 to 8 mV at 20 pF over the four corners, and the phase margin is 65.6 to 86.5 degrees (``signoff sim signoff/okeref.toml stability``, every corner).
+The first cascode-compensated buffer passed the stability bench with 80 to 87 degrees, but a 2 pF sampling capacitor switched onto vout made it ring near 7 MHz for about a microsecond, 127 mV above the running value at 20 pF and 511 mV at 5 pF (slow_cold, against 22 and 131 mV for the Miller buffer before it). These runs used a scratch deck of the buffer and Q_C alone, fed by ideal currents, and the whole circuit's kick deck showed the same ringing at slow_cold. Above gm/C_c of the cascode, about 3 MHz, the compensation branch acts as a resistor, so the local loop from vout through the capacitor, the cascode, the gate and the output device holds two integrators and almost no damping. The stability bench's loop gain showed it as a peak at 13 MHz with a gain margin of about 6 dB, which the phase margin does not see. A series 16 kOhm and 6.1 pF from the gate to avdd now damps that loop while the gate stays referred to the supply, the output device is 120 um wide instead of 300 um for less gain in it, and the Miller capacitor grew from 6.3 to 8.4 pF to keep the margin at 50 pF. With 2 pF on the cascode gate line as well (next entry), the same scratch deck gave 8 to 55 mV at 5 pF and 3 to 8 mV at 20 pF over the four corners. Without that 2 pF the phase margin is 65.7 to 86.4 degrees over five corners, and the kick deck settles within 0.00016% at 20 and 50 pF with a dip of 77.9 mV at most into 20 pF (``signoff sim signoff/okeref.toml stability kick --samples 0``, extracted core).
 
 Start-up stop at tt with the cascode-compensated buffer
 -------------------------------------------------------
 
-With the new buffer but without the 2 pF on the cascode gate line, the 1 ms ramp at tt stopped with "timestep too small" in an m-group HBT of the extracted okeref_cgen at 502 us, with the supply at 1.66 V, where the loop switches on. The Miller buffer passed the same ramp, and its loop switched on at the same supply. A run that saved the buffer's and the core's nodes up to 501.97 us found them moving smoothly, within 3 mV of a run with the 2 pF that then passed, so no circuit fault showed, and the switch-on of the loop, where earlier entries of this file stopped as well, remains the solver's weak point. With the 2 pF every ramp at the four corners passes, the worst settling 0.019% (slow_cold, 10 us) and the highest peak 0.063% (slow_cold, 1 ms) (``signoff sim signoff/okeref.toml startup``, every corner).
+With the new buffer but without the 2 pF on the cascode gate line, the 1 ms ramp at tt stopped with "timestep too small" in an m-group HBT of the extracted okeref_cgen at 502 us, with the supply at 1.66 V, where the loop switches on. The Miller buffer passed the same ramp, and its loop switched on at the same supply. A run that saved the buffer's and the core's nodes up to 501.97 us found them moving smoothly, within 3 mV of a run with the 2 pF that then passed, so no circuit fault showed, and the switch-on of the loop, where earlier entries of this file stopped as well, remains the solver's weak point. With the 2 pF every ramp at the four corners passed. Once the start-up transient solved with KLU (entry "1 ms ramp stopped at the loop's snap at ss and 85 C" below), the same ramps passed without it, at five corners and at ss, 85 C and ff, -40 C, with the worst settling 0.0196% (slow_cold, 10 us) and the highest peak 0.058% (slow_cold, 1 ms) (``signoff sim signoff/okeref.toml startup --samples 0``, extracted core). The 2 pF was a workaround for the solver and is gone from the buffer.
 
 Sampling kick in the cold
 -------------------------
@@ -155,4 +155,4 @@ First point of the temperature sweep at sf and 3.0 V
 
 The tc bench on sf transistors at 3.0 V with typical passives trimmed to code 35 and then failed the first point of its sweep, 85 C, through dynamic gmin, true gmin and source stepping (``signoff sim benches/crossings.toml tc --corner sf_cold --samples 0``, which sweeps at 3.0 V whatever the corner's temperature). The last node voltages held Newton iterates of kilovolts on the taps and on the tree's inner nodes, with r3_cmc's vmax warnings across R_ref, and source stepping ended on a singular matrix at the noise node NOI of a tree gate's NMOS. The solution exists, since a DC sweep of the supply from 3.3 to 3.0 V at 85 C and code 35 solved every point and put the buffer's input on tap35. An operating point solved from nothing at 85 C and 3.0 V failed at 16 of the 64 codes, with KLU and with the default solver alike, and at 25 C and 3.0 V it failed at 20 of them. gmin at 1e-11 and 1e-10, gminfactor=3 (23 of 64 codes failed), itl1=400, gshunt=1e-12, pivrel=0.1 and direct iteration from the trim's solution did not mend it. These runs were copies of the tc bench's deck at sf, extracted core.
 
-The tc bench now sweeps from -40 C up to 85 C. An operating point solved from nothing at -40 C and 3.0 V on sf converged at all 64 codes, and the sweep from -40 C reached 85 C at each of the 16 codes that failed from nothing at 85 C and at 4 of the 20 that failed at 25 C (copies of the deck again). The bench passed at all five CI corners and the four other crossings. The upward sweep is slower. At tt in one process it took 17.6 s against 7.2 s for the downward one, because a few of its steps in the heat lose their continuation with a singular matrix at an internal node of an R_main unit, and ngspice solves them from nothing again. Starting both legs at 25 C cost as much and left a start that failed at 20 of the 64 codes. This mends the case and not its cause. An operating point solved from nothing at 25 C or 85 C on sf transistors fails at about a quarter of the codes, so the level bench, the trim bench and the heat of this sweep can meet it again once a sample or a change of the circuit moves the code. The corner sf_cold of signoff/okeref.toml and its row tc_sf run the case in CI. The model bench's whole circuit sweeps from 85 C down as well and failed at sf_cold in the same way (``signoff sim signoff/okeref.toml model --corner sf_cold --samples 0``). A copy of benches/model.py that sweeps its comparison from -40 C up passed there, with model.error_mv at 0.0625 mV, and at tt with 0.0311 mV.
+The tc bench now sweeps from -40 C up to 85 C. An operating point solved from nothing at -40 C and 3.0 V on sf converged at all 64 codes, and the sweep from -40 C reached 85 C at each of the 16 codes that failed from nothing at 85 C and at 4 of the 20 that failed at 25 C (copies of the deck again). The bench passed at all five CI corners and the four other crossings. The upward sweep is slower. At tt in one process it took 17.6 s against 7.2 s for the downward one, because a few of its steps in the heat lose their continuation with a singular matrix at an internal node of an R_main unit, and ngspice solves them from nothing again. Starting both legs at 25 C cost as much and left a start that failed at 20 of the 64 codes. This mends the case and not its cause. An operating point solved from nothing at 25 C or 85 C on sf transistors fails at about a quarter of the codes, so the level bench, the trim bench and the heat of this sweep can meet it again once a sample or a change of the circuit moves the code. The corner sf_cold of signoff/okeref.toml and its row tc_sf run the case in CI. The model bench's whole circuit sweeps from 85 C down as well and failed at sf_cold in the same way (``signoff sim signoff/okeref.toml model --corner sf_cold --samples 0``). benches/model.py now sweeps its comparison from -40 C up as well. A copy of it with that change passed there, with model.error_mv at 0.0625 mV, and at tt with 0.0311 mV, before the row-band changes of vlog and the buffer.
