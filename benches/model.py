@@ -323,12 +323,12 @@ def whole_dc_runs():
         idd = -number("i(vavdd)", supply_current)
         trimmed = code_for(number("v(vout)", vout32))
         start, stop, step = COMPARISON_SWEEP
-        points = (round((stop - start) / step) + 1) * len(SUPPLIES)
         for code in sorted({0, trimmed, 63}):
             stage(f"whole circuit at code {code} over temperature and supply")
             spice.apply(code)
-            analysis = f"dc temp {start} {stop} {step} vavdd {SUPPLIES[0]} {SUPPLIES[-1]} {SUPPLIES[1] - SUPPLIES[0]:.3f}"
-            temperature, vout, avdd, *iop = spice.table(analysis, "temp-sweep", points, ("v(vout)", "v(avdd)", *IOP), f"whole_code{code}.txt")
+            outer = f" vavdd {SUPPLIES[0]} {SUPPLIES[-1]} {SUPPLIES[1] - SUPPLIES[0]:.3f}"
+            vectors = ("v(vout)", "v(avdd)", *IOP)
+            temperature, vout, avdd, *iop = spice.temperature_rising(start, stop, step, vectors, f"whole_code{code}.txt", outer, len(SUPPLIES))
             check_iop([(first + second) * 1e6 for first, second in zip(*iop)], f" at code {code}")
             sweeps[code] = (np.array(temperature), np.array(avdd), np.array(vout))
         spice.print_aids()

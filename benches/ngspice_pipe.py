@@ -79,7 +79,7 @@ class Ngspice:
             text=True,
         )
         self.code = None
-        self.aids = Counter({"direct": 0, "gmin": 0, "source": 0})
+        self.aids = Counter({"direct": 0, "gmin": 0, "source": 0, "cold_start": 0})
 
         # A failed operating point would fall back on a transient one, which can leave the
         # self-biased loop anywhere. optran with a zero step turns that fallback off.
@@ -156,6 +156,22 @@ class Ngspice:
         """Return the temperatures and each vector of a DC temperature sweep as lists of floats."""
         points = round((stop - start) / step) + 1
         return self.table(f"dc temp {start} {stop} {step}", "temp-sweep", points, vectors, name)
+
+    def temperature_rising(self, cold, hot, step, vectors, name, outer="", blocks=1):
+        """A DC temperature sweep, inner to an optional outer sweep, returned from cold to hot in each block.
+
+        The sweep runs from hot to cold, because its first point starts from nothing and that start
+        is about twice as fast at 85 C as at -40 C. On sf transistors the start at 85 C fails at about
+        a quarter of the trim codes and never at -40 C, so a failed sweep runs once more from the cold
+        end, and aid_cold_start counts it. Both find the same solutions.
+        """
+        inner = round((hot - cold) / step) + 1
+        try:
+            columns = self.table(f"dc temp {hot} {cold} {-step}{outer}", "temp-sweep", inner * blocks, vectors, name)
+        except SimulationError:
+            self.aids["cold_start"] += 1
+            return self.table(f"dc temp {cold} {hot} {step}{outer}", "temp-sweep", inner * blocks, vectors, name)
+        return [[value for block in range(blocks) for value in column[block * inner:(block + 1) * inner][::-1]] for column in columns]
 
     def table(self, analysis, scale, points, vectors, name):
         """Run an analysis and return its scale and each vector, as written by wrdata, as lists of floats."""

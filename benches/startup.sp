@@ -22,13 +22,12 @@ print vout_op iop_op_ua
 set vout_running = "$&vout_op"
 
 * Ramp from a solution at zero supply, not from the running point. The step is capped at 50 ns for
-* the 10 us ramp and at a five-thousandth of the 1 ms one, where 50 ns took five minutes a run. A
-* two-thousandth stopped at the loop's snap at sf, -40 C and 3.6 V.
+* the 10 us ramp and at a two-thousandth of the 1 ms one, where 50 ns took five minutes a run.
 alter vavdd dc = 0
 let stop = tramp + 60u
 let tstep = 50n
-if tramp/5000 > tstep
-  let tstep = tramp/5000
+if tramp/2000 > tstep
+  let tstep = tramp/2000
 end
 tran $&tstep $&stop
 let iop = @n.xdut.xmirror.xcascode_in1.nsg13_hv_pmos[ids] + @n.xdut.xmirror.xcascode_in2.nsg13_hv_pmos[ids]

@@ -24,10 +24,8 @@ def main():
             check_iop(currents, " at the trim")
             raise failure
 
-        # Sweep from cold to hot. A sweep's first point starts from nothing, and on sf transistors
-        # at 3.0 V that start failed at 16 of the 64 codes at 85 C and at none at -40 C.
         spice.send(f"alter vavdd dc={supply}")
-        temperatures, vout, *iop, avdd = spice.temperature_sweep(*SWEEP, "v(vout)", *IOP, "v(avdd)")
+        temperatures, vout, *iop, avdd = spice.temperature_rising(*SWEEP, ("v(vout)", *IOP, "v(avdd)"), "sweep.txt")
         spice.print_aids()
     if any(abs(value - supply) > 1e-6 for value in avdd):
         raise SimulationError(f"the sweep ran at {avdd[0]} V, not at the corner's {supply} V")

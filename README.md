@@ -2,20 +2,32 @@
 
 Okeref is a 1.000 V reference macro for the column ADCs of an image sensor on IHP SG13G2. It runs from 3.0 to 3.6 V over -40 to 85 C and is trimmed once, at 27 C and 3.3 V, through six static code pins.
 
-The reference is current-mode. A compensated npn13G2 current generator makes a current I_op of about 20 uA whose drift cancels that of the rppd unit, a cascoded PMOS mirror copies it into a string of identical rppd units (R_ref), a 64:1 tree of transmission gates picks one tap of the string, and a two-stage Miller buffer drives the output through a compensator diode that cancels the drift of the diode under R_ref. The level is a ratio of resistors times a compensated base-emitter voltage, and the buffer adds no gain, so its offset and noise reach the output once.
+The reference is current-mode. A compensated npn13G2 current generator makes a current I_op of about 20 uA whose drift cancels that of the rppd unit, a cascoded PMOS mirror copies it into a string of identical rppd units (R_ref), a 64:1 tree of transmission gates picks one tap of the string, and a two-stage Miller buffer with cascode compensation drives the output through a compensator diode that cancels the drift of the diode under R_ref. The level is a ratio of resistors times a compensated base-emitter voltage, and the buffer adds no gain, so its offset and noise reach the output once.
 
 ```
- avdd ──┬───────────────┬──────────────┬───────────────┬──────────────┬────────
-    [startup]──►iop──[mirror, cascoded and degenerated PMOS, units of 10 uA]
-        │ sense         │ 2 units     │ 6 units       │ 2 units      │ 2 units   1 + 1 unit
-        └───────────  [cgen]       node k          tap63 ┐         fb          [bias] [buffer]
-                      m-group      Q_D, R'/R''     ladder│ 64 taps  Q_C (comp)
-                      R_ks, cascode                R_main│
+ avdd ──┬───────────────┬──────────────┬───────────────┬──────────────┬─────────────┬────────────
+    [startup]──►iop──[mirror, cascoded and degenerated PMOS, units of 10 uA, gate lines over avdd]
+        │ sense         │ 2 units     │ 6 units       │ 2 units      │ 2 units     │ 1 unit     1 + 1 unit
+        └───────────  [cgen]       node k          tap63 ┐         fb            vlog        [bias] [buffer]
+                      m-group      Q_D, R'/R''     ladder│ 64 taps  Q_C (comp)    9 strips
+                      R_ks, cascode                R_main│                        to avss
                                                    Q_S   │
-                                    trim0..trim5 ──►[tree]──►[filter]──►[buffer]──► vout
-                                                                          ▲   │
-                                                                    fb ───┘   Q_C
+                                    trim0..trim5 ──►[tree on vlog]──►[filter]──►[buffer]──► vout
+                                                                                  ▲   │
+                                                                            fb ───┘   Q_C
 ```
+
+## Supply rejection across the row band
+
+A column ADC turns anything that moves the reference once a row into row banding, and the supply carries the ADCs' own switching at the line rate, 10 to 250 kHz. Two paths used to carry avdd to vout in that band, and the design now closes both.
+
+The tree's rail vlog feeds its level inputs and holds its PMOS wells. It is one more 10 uA unit of the mirror into nine rppd strips of 25 kOhm to avss with a 1 pF cap_cmim on it, so it sits near 2.2 V at every corner, at least 0.33 V above tap63, and the unit's cascode holds avdd off it. The strips and the capacitor return on the tree's own port rail_return, which the top level joins to avss. The mirror's gate line and cascode gate line run over an avdd plate, so they follow avdd and every copy of I_op stays steady in the band. Their wire loads go to avdd for that reason, and the mirror's layout must keep the plate.
+
+The buffer's Miller capacitor feeds the source of an NMOS cascode over the output-side input device. The output device's gate then sees only the mirror load and its own source, both on avdd, and its V_SG stays steady when avdd moves. A 16 kOhm and 6.1 pF branch from that gate to avdd damps the inner loop through the capacitor and the cascode, which rang near 7 MHz after a sampling kick without it.
+
+@@BANDTABLE@@
+
+The kick bench stands for the column ADCs' sampling. A 2 pF capacitor, emptied to avss between lines, connects to vout through an sg13_hv transmission gate for 1 us every 5 us, with 3 ns edges, at 20 and 50 pF. From the fourth line on, vout is back within @@KICK@@ of its running value 2 us after each connection, against the 0.1% of the row kick_settle, after a dip of @@DIP@@.
 
 ## Results
 
@@ -109,7 +121,7 @@ The bench then runs the whole circuit with the extracted core at codes 0, the pr
 
 For model_yield the groups are Q_D, the m-group, Q_S, Q_C, R', R'', R_ks, R_main, the ladder, the degeneration strips and the main devices of each mirror branch, and the buffer's input, feedback, load and mirror devices. Each is moved by one sigma of its group's sum from the kit's mismatch figures (10% of area for each npn13G2 instance, r3_cmc's sheet, width and length figures for each rppd, PSP's threshold figure for each MOS), after Table 1 of the paper "Sensitivity of the output voltage of a bandgap voltage reference to its element parameters" (in Russian). 1000 seeded draws of these effects become the model's gain_shift, slope_shift and offset_shift. The code-to-level map is the model's n_0 from the transistor taps with V_off, not the trim formula's 652 with no offset. Each sample goes through the production trim (okeref.trim) at 27 C and 3.3 V with a reading error of 0.3 mV at one sigma on each of its two readings, which stands for a tester's DC meter. model.yield_pct is the share that the procedure accepts whose output then lies within 1.000 V +-2 mV. The bench prints the model's sigma of the untrimmed level next to each group's share, and the row level_untrimmed_sigma gives the transistors' sigma over the 30 samples of the level row.
 
-The second planted circuit fault returns the foot of the tree's vlog divider to tap0 instead of avss (tests/faults/vlog_rail_on_tap0.patch, applied to cells/tree.py, which then types the tree again). Its 0.5 uA flows down R_main and Q_S and lifts every tap by about 24 mV, which no block run sees and the trim takes out, so only the comparison with the whole circuit catches it.
+The second planted circuit fault returns the foot of the vlog rail's strips to bot, the foot of the ladder, instead of avss (tests/faults/vlog_rail_on_bot.patch, applied to cells/okeref.spice). The rail's 10 uA then flows through Q_S and lifts every tap by about 10.7 mV, which no block run sees and the trim takes out, so only the comparison with the whole circuit catches it.
 
 ## Ports
 
@@ -119,18 +131,18 @@ The second planted circuit fault returns the foot of the tree's vlog divider to 
 | trim0..trim5 | input, static | CMOS at avdd levels, trim0 is the LSB, code 63 gives the highest output |
 | vout | output | 1.000 V after trim, load 5 to 50 pF, no DC load |
 
-The blocks follow the plan with three changes of port. The mirror biases its own cascodes from a resistor in its input branch, so it has no vcp port and okeref_bias only makes the NMOS cascode gate (ports vcn avss). The injector pulls on the mirror input iop, which is also the mirror's gate line, so the mirror has no separate inj port. The mirror and R_ref carry avss for the rppd substrate terminal, and the mirror has one more output, sense, that feeds the start-up detector.
+The blocks follow the plan with four changes of port. The mirror biases its own cascodes from a resistor in its input branch, so it has no vcp port and okeref_bias only makes the NMOS cascode gate (ports vcn avss). The injector pulls on the mirror input iop, which is also the mirror's gate line, so the mirror has no separate inj port. The mirror and R_ref carry avss for the rppd substrate terminal, and the mirror has two more outputs, sense, that feeds the start-up detector, and vlog, the unit that feeds the tree's rail. The tree takes vlog from the mirror and returns the rail's strips on rail_return, and it has no avdd port, because nothing in it uses the supply. The plan puts the vlog rail into okeref_standby, which is not built yet.
 
 | Cell | Ports | Netlist |
 |---|---|---|
 | okeref | avdd avss trim0..trim5 vout | hand-written, wiring only |
 | okeref_cgen | k iop vcn avss | generated by cells/cgen.py, drawn by layout/cgen.py |
-| okeref_mirror | avdd avss iop k rtop comp bias buf sense | hand-written |
+| okeref_mirror | avdd avss iop k rtop comp bias buf sense vlog | hand-written |
 | okeref_bias | vcn avss | hand-written |
 | okeref_startup | avdd avss sense inj | hand-written |
 | okeref_rref | tap0..tap63 bot avss | generated by cells/rref.py, drawn by layout/rref.py |
 | okeref_comp | bot fb vout avss | hand-written, drawn by layout/comp.py |
-| okeref_tree | tap0..tap63 trim0..trim5 sel avdd avss | generated by cells/tree.py |
+| okeref_tree | tap0..tap63 trim0..trim5 sel vlog rail_return avss | generated by cells/tree.py |
 | okeref_filter | sel inp avss | hand-written |
 | okeref_buffer | inp fb vout bias avdd avss | hand-written |
 

@@ -1,6 +1,6 @@
 # Okeref datasheet
 
-Okeref is a 1.000 V voltage reference macro for the column ADCs of an image sensor on IHP SG13G2. A compensated npn13G2 current generator makes a current of about 20 uA whose drift cancels that of the rppd resistor, a cascoded PMOS mirror copies it into a string of identical rppd units, a 64:1 tree of transmission gates picks one tap of that string, and a two-stage Miller buffer drives the output through a compensator diode. The level is a ratio of resistors times a compensated base-emitter voltage. It is trimmed once, at 27 C and 3.3 V, through six static code pins, and needs no clock and no reference of its own.
+Okeref is a 1.000 V voltage reference macro for the column ADCs of an image sensor on IHP SG13G2. A compensated npn13G2 current generator makes a current of about 20 uA whose drift cancels that of the rppd resistor, a cascoded PMOS mirror copies it into a string of identical rppd units, a 64:1 tree of transmission gates picks one tap of that string, and a two-stage Miller buffer with cascode compensation drives the output through a compensator diode. The tree's internal rail and the buffer's output stage are referred so that supply ripple at the ADCs' line rate, 10 to 250 kHz, stays off the output. The level is a ratio of resistors times a compensated base-emitter voltage. It is trimmed once, at 27 C and 3.3 V, through six static code pins, and needs no clock and no reference of its own.
 
 Every figure below comes from one run of `.ci/run` on a clean clone of the project (`signoff run signoff/okeref.toml`, the run that wrote the plots in this folder). Each whole-circuit bench simulates the drawn core (okeref_cgen, okeref_comp, okeref_rref) from its extracted netlist, capacitance only, and the mirror, bias, start-up, tree, filter and buffer from their schematics with estimated wire loads. The column Source says which bench and row made each figure. Nominal devices run at tt, slow_cold (ss, -40 C, 3.0 V, wcs passives and HBTs), fast_hot (ff, 85 C, 3.6 V, bcs) and slow_cold_fast_passives (ss, -40 C, 3.0 V, bcs), and 30 fixed-seed mismatch samples run at each of the first three where the row says so.
 
@@ -67,7 +67,7 @@ Each plot names its run in its footnote.
 
 ![Output noise density](plot_noise.png)
 
-![Supply rejection](plot_psrr.png)
+![Supply rejection of vout and of the buffer input](plot_psrr.png)
 
 ![Buffer loop gain and phase at 5 and 50 pF](plot_stability.png)
 
