@@ -150,10 +150,10 @@ The plan was reviewed before design work by reviewers who had no part in it, and
    * - 28
      - The tc bench at sf and 3.0 V failed the first point of its sweep at 85 C in gmin, true gmin and source stepping. Solving from zero there fails at about a quarter of the codes at 25 and 85 C, while every code solves from zero at -40 C.
      - serious
-     - The sweep starts at -40 C and rises to 85 C, each point solved from the one before.
-     - row tc_sf at the corner sf_cold (sf, -40 C, 3.0 V) of signoff/okeref.toml; doc/crossings.rst
+     - A temperature sweep that fails at its first point at 85 C runs once more from -40 C, where every code solves from nothing, and the bench prints aid_cold_start. The cause, operating points from nothing at sf that fail at a quarter of the codes in the heat, is not mended, and the crossing at sf, 85 C and 3.6 V stays open.
+     - row tc_sf at the corner sf_cold (sf, -40 C, 3.0 V) of signoff/okeref.toml; doc/crossings.rst; signoff/pending
    * - 29
      - A column ADC's sampling kick on vout, a small capacitor emptied between lines and connected once a line, stopped a transient with "timestep too small" in the start-up detector in the cold, and no bench applied a transient load.
      - serious
-     - A kick bench with a 2 pF capacitor through an sg13_hv transmission gate at 20 and 50 pF. The detector stays saturated through every kick and the injector off, so the circuit does not fail there. The failing deck could not be rebuilt, and the kick transient keeps reltol=1e-4, at which it passes at every corner.
+     - A kick bench with a 2 pF capacitor through an sg13_hv transmission gate at 20 and 50 pF. The detector stays saturated through every kick and the injector off, so the circuit does not fail there. The kick bench stopped in the detector at ff, -40 C and 3.6 V into 50 pF with the default solver and passed with KLU and with a 5 ns step alike, so the solver fails there. The kick transient solves with KLU at reltol=1e-4.
      - row kick_settle (within 0.1% 2 us after each connection, every corner), figure kick.dip_mv

@@ -136,7 +136,13 @@ With the new buffer but without the 2 pF on the cascode gate line, the 1 ms ramp
 Sampling kick in the cold
 -------------------------
 
-A kick of the same kind with another capacitor, line time and switch stopped with "timestep too small" in the start-up detector 6 ns after the second connection at every corner at -40 C. The kick bench ran the Miller buffer's circuit, a scratch copy of the commit before the new buffer, at slow_cold and finished every line, and so did that circuit with a 1 pF capacitor (a dip of 45.3 mV at 20 pF, close to the 46 mV of the failing deck), a switch 2.5 times as wide and 1 ns edges, and the same run with abstol or chgtol at ngspice's defaults. Saved nodes of the new circuit at slow_cold and slow_cold_fast_passives show the detector saturated through every kick. Its base (sense) dips by 13 to 16 mV and its collector (start) rises by at most 4 mV from 8 mV, so the injector stays off and the circuit does not fail there. The failing deck could not be rebuilt to make it recur, so the failure is taken as the solver's with that deck. benches/kick.sp needs no options of its own beyond the project's. It passes at every corner of the project and at the crossings sf_cold and fs_cold (kick_settle at most 0.00006% there, ``signoff sim benches/crossings.toml kick --corner sf_cold,fs_cold``).
+A kick of the same kind with another capacitor, line time and switch stopped with "timestep too small" in the start-up detector 6 ns after the second connection at every corner at -40 C. The kick bench ran the Miller buffer's circuit, a scratch copy of the commit before the new buffer, at slow_cold and finished every line, and so did that circuit with a 1 pF capacitor (a dip of 45.3 mV at 20 pF, close to the 46 mV of the failing deck), a switch 2.5 times as wide and 1 ns edges, and the same run with abstol or chgtol at ngspice's defaults. Saved nodes of the new circuit at slow_cold and slow_cold_fast_passives show the detector saturated through every kick. Its base (sense) dips by 13 to 16 mV and its collector (start) rises by at most 4 mV from 8 mV, so the injector stays off and the circuit does not fail there. The failing deck could not be rebuilt to make it recur. Once every DC analysis solved at reltol 1e-6, the kick transient at that tolerance stopped 0.5 ns after its start in the detector at every corner, so the deck keeps 1e-4 in an option line of its own, as the start-up deck does. At the crossing of ff, -40 C and 3.6 V with bcs passives it then stopped with "timestep too small" in the detector 3 ns after the second connection into 50 pF, the case described above (``signoff sim benches/crossings.toml kick --samples 0 --corner fast_hot --at temp=-40``). The same deck passed there with KLU and, with the default solver, with its step capped at 5 ns, with the same dip of 35.9 mV and a settling within 0.00006% (copies of the deck), so the solver fails and not the circuit. The detector sits in hard saturation while the loop runs (V_BC of 0.92 V at slow_cold with more base than collector current, from an operating point of the whole circuit), which is where the solver struggles. The kick deck now solves with KLU and passes at every corner of the project and at every crossing (doc/crossings.rst).
+
+Operating point at sf, 85 C and 3.6 V at reltol 1e-6
+-----------------------------------------------------
+
+With every DC analysis at reltol 1e-6, the psrr, stability and trim benches at sf, 85 C and 3.6 V failed their operating point from nothing through dynamic gmin, true gmin, source and transient stepping, ending in NaN on every node (``signoff sim benches/crossings.toml psrr stability trim --samples 0 --corner sf_hot``, extracted core). Copies of a deck holding only the operating point converged at reltol 1e-4 and with gmin at 1e-10, and failed at 1e-5, with KLU, with gminsteps=200, srcsteps=200, gminfactor=2, itl1=1000, vntol=1e-7, pivrel=1e-2 with pivtol=1e-15, and abstol=1e-12. gmin at 1e-10 moved the output at code 32 by 160 uV at tt and 120 uV at fast_hot, so it is not taken. The temperature sweep there passes, and so do both ramps. The case stays open on signoff/pending.
+
 
 DC solutions stopped short of the true one
 ------------------------------------------

@@ -25,41 +25,57 @@ The tree's rail vlog feeds its level inputs and holds its PMOS wells. It is one 
 
 The buffer's Miller capacitor feeds the source of an NMOS cascode over the output-side input device. The output device's gate then sees only the mirror load and its own source, both on avdd, and its V_SG stays steady when avdd moves. A 16 kOhm and 6.1 pF branch from that gate to avdd damps the inner loop through the capacitor and the cascode, which rang near 7 MHz after a sampling kick without it.
 
-@@BANDTABLE@@
+| Supply rejection (psrr bench, extracted core) | 1 kHz | 10 kHz | 100 kHz |
+|---|---|---|---|
+| vout, worst of five corners | 83.1 dB | 63.9 dB | 52.8 dB |
+| buffer input inp, worst of five corners | -85.5 dB | -66.8 dB | -57.2 dB |
+| vout before this design, tt | 57.0 dB | 37.3 dB | 20.9 dB |
+| inp before this design, tt | -66.4 dB | -46.9 dB | -40.1 dB |
 
-The kick bench stands for the column ADCs' sampling. A 2 pF capacitor, emptied to avss between lines, connects to vout through an sg13_hv transmission gate for 1 us every 5 us, with 3 ns edges, at 20 and 50 pF. From the fourth line on, vout is back within @@KICK@@ of its running value 2 us after each connection, against the 0.1% of the row kick_settle, after a dip of @@DIP@@.
+The figures come from the last whole CI run, and the two rows before this design from the psrr bench at tt on the circuit with the 0.8 avdd divider and the Miller-compensated buffer. The psrr bench prints inp beside vout from its one sweep, and the rows psrr_10k and psrr_100k hold vout to at least 40 dB at every corner.
+
+The kick bench stands for the column ADCs' sampling. A 2 pF capacitor, emptied to avss between lines, connects to vout through an sg13_hv transmission gate for 1 us every 5 us, with 3 ns edges, at 20 and 50 pF. From the fourth line on, vout is back within 0.00015% (1.5 uV) of its running value 2 us after each connection, against the 0.1% of the row kick_settle, after a dip of 76.6 to 77.9 mV into 20 pF and 35.3 to 35.6 mV into 50 pF.
 
 ## Results
 
-Every figure below comes from the last whole run of `.ci/run` on a clean clone (`signoff run` on the four configurations in signoff/, 16.6 minutes on 8 cores), where all four ended in SIGNOFF PASS. okeref_cgen, okeref_comp and okeref_rref are drawn, and every bench of the whole reference simulates their extracted netlists (capacitance only), while the mirror, bias, start-up, tree, filter and buffer stay schematic with estimated wire loads. signoff prints such rows as "met on the schematic", because six blocks have no layout. The level and tc rows draw 30 fixed-seed mismatch samples at each of tt, slow_cold and fast_hot, and every other row runs at those three corners and at slow_cold_fast_passives (ss transistors with bcs passives, -40 C, 3.0 V), a corner of the project's own. The model rows compare the fitted Verilog-A model with the whole transistor circuit at each corner.
+Every figure below comes from the last whole run of `.ci/run` on a clean clone (`signoff run` on the four configurations in signoff/, 22.1 minutes on 8 cores), where all four ended in SIGNOFF PASS. okeref_cgen, okeref_comp and okeref_rref are drawn, and every bench of the whole reference simulates their extracted netlists (capacitance only), while the mirror, bias, start-up, tree, filter and buffer stay schematic with estimated wire loads. signoff prints such rows as "met on the schematic", because six blocks have no layout. The level and tc rows draw 30 fixed-seed mismatch samples at each of tt, slow_cold and fast_hot, and every other row runs at those three corners and at two corners of the project's own, slow_cold_fast_passives (ss transistors with bcs passives, -40 C, 3.0 V) and sf_cold (sf transistors, -40 C, 3.0 V). The model rows compare the fitted Verilog-A model with the whole transistor circuit at each corner.
 
 | Row | Limit | Worst | Where | Range over corners and samples |
 |---|---|---|---|---|
-| function_tt, trimmed level, nominal devices | 1.000 V +-2 mV | 1.00002 V | tt | |
-| function, trimmed level, nominal devices | 1.000 V +-2 mV | 1.00066 V | fast_hot | 0.99988 to 1.00066 V |
-| level, every mismatch sample | 1.000 V +-2 mV | 1.00074 V | fast_hot, sample 17 | 0.99929 to 1.00074 V |
-| tc, box method after trim, every sample (extracted) | at most 100 ppm/C | 65.4 ppm/C | slow_cold, sample 4 | 3.6 to 65.4 ppm/C |
-| tc_nominal, nominal devices (stretch, extracted) | at most 25 ppm/C | 17.5 ppm/C | slow_cold | 4.9 to 17.5 ppm/C |
-| noise, 10 Hz to 100 kHz into 20 pF (extracted) | at most 60 uVrms | 38.3 uVrms | fast_hot | 29.9 to 38.3 uVrms |
-| psrr at 1 kHz (extracted) | at least 45 dB | 56.3 dB | slow_cold | 56.3 to 58.6 dB |
-| phase_margin, 5 to 50 pF | at least 50 deg | 75.6 deg | fast_hot, 50 pF | 75.6 to 118 deg |
-| startup, 10 us and 1 ms ramps | within 1% after 50 us | 0.019% | slow_cold, 10 us | 0.00002 to 0.019% |
-| supply_current | at most 300 uA | 201.6 uA | tt | |
-| trim_step | at most 1.5 mV | 1.463 mV | slow_cold | 1.452 to 1.463 mV |
-| trim_down | at least 45 mV | 45.64 mV | fast_hot | 45.64 to 46.07 mV |
-| trim_up | at least 45 mV | 45.63 mV | fast_hot | 45.63 to 46.07 mV |
-| model_agreement, model against the whole circuit from -40 to 85 C | at most 1 mV | 0.108 mV | slow_cold_fast_passives | 0.067 to 0.108 mV |
-| model_yield, 1000 model samples through the trim (stretch) | at least 99% | 99.8% | slow_cold_fast_passives | 99.8 to 100% |
+| function_tt, trimmed level, nominal devices | 1.000 V +-2 mV | 0.99967 V | tt | |
+| function, trimmed level, nominal devices | 1.000 V +-2 mV | 0.99955 V | slow_cold | 0.99955 to 1.0003 V |
+| level, every mismatch sample | 1.000 V +-2 mV | 1.0007 V | slow_cold, sample 16 | 0.99931 to 1.0007 V |
+| tc, box method after trim, every sample (extracted) | at most 100 ppm/C | 58.7 ppm/C | slow_cold, sample 14 | 3.1 to 58.7 ppm/C |
+| tc_nominal, nominal devices (stretch, extracted) | at most 25 ppm/C | 16.8 ppm/C | slow_cold | 4.7 to 16.8 ppm/C |
+| noise, 10 Hz to 100 kHz into 20 pF (extracted) | at most 60 uVrms | 37.3 uVrms | fast_hot | 29.0 to 37.3 uVrms |
+| psrr at 1 kHz (extracted) | at least 45 dB | 83.1 dB | slow_cold | 83.1 to 85.4 dB |
+| phase_margin, 5 to 50 pF | at least 50 deg | 65.7 deg | fast_hot, 50 pF | 65.7 to 86.4 deg |
+| startup, 10 us and 1 ms ramps | within 1% after 50 us | 0.020% | slow_cold, 10 us | 0.00005 to 0.020% |
+| supply_current | at most 300 uA | 210.5 uA | tt | |
+| trim_step | at most 1.5 mV | 1.462 mV | slow_cold | 1.449 to 1.462 mV |
+| trim_down | at least 45 mV | 45.64 mV | fast_hot | 45.64 to 46.06 mV |
+| trim_up | at least 45 mV | 45.64 mV | fast_hot | 45.64 to 46.07 mV |
+| model_agreement, model against the whole circuit from -40 to 85 C | at most 1 mV | 0.018 mV | slow_cold | 0.016 to 0.018 mV |
+| model_yield, 1000 model samples through the trim (stretch) | at least 99% | 100% | every corner | |
 
 The project's own rows add these.
 
 | Row | Limit | Worst | Where | Range |
 |---|---|---|---|---|
-| model_noise, model's integrated noise against the whole circuit's | within 10% | 1.28% | slow_cold_fast_passives | 0.60 to 1.28% |
-| model_impedance, model's impedance at 1 kHz and 100 kHz against the whole circuit's | within 20% | 6.25% | slow_cold_fast_passives | 1.61 to 6.25% |
-| level_untrimmed_sigma, output at code 32 before trim, 30 samples | at most 15 mV | 6.73 mV | slow_cold | 6.67 to 6.73 mV |
+| psrr_10k, supply rejection at 10 kHz (extracted) | at least 40 dB | 63.9 dB | slow_cold | 63.9 to 66.1 dB |
+| psrr_100k, supply rejection at 100 kHz (extracted) | at least 40 dB | 52.8 dB | slow_cold | 52.8 to 53.9 dB |
+| kick_settle, 2 us after each sampling kick, 20 and 50 pF | within 0.1% | 0.00015% | fast_hot, 50 pF | 0 to 0.00015% |
+| tc_kink, largest distance of a sweep point from the line through its neighbours (extracted) | at most 10 uV | 4.91 uV | slow_cold, sample 4 | 4.58 to 4.91 uV |
+| tc_sf, box method at sf transistors and 3.0 V, nominal devices | at most 100 ppm/C | 4.7 ppm/C | sf_cold | |
+| startup_slow_hot, 1 ms ramp at ss, 85 C, 3.0 V, wcs | within 1% after 50 us | 0.0003% | slow_cold at 85 C | |
+| startup_fast_cold, 1 ms ramp at ff, -40 C, 3.6 V, bcs | within 1% after 50 us | 0.00002% | fast_hot at -40 C | |
+| model_noise, model's integrated noise against the whole circuit's | within 10% | 1.70% | slow_cold_fast_passives | 1.24 to 1.70% |
+| model_impedance, model's impedance at 1 kHz and 100 kHz against the whole circuit's | within 20% | 1.96% | slow_cold_fast_passives | 1.69 to 1.96% |
+| level_untrimmed_sigma, output at code 32 before trim, 30 samples | at most 15 mV | 6.63 mV | slow_cold | 6.58 to 6.63 mV |
 
-The model's own sigma of the untrimmed level, from its 1000 samples, is 7.04 to 7.08 mV at the four corners, against the transistors' 6.67 to 6.73 mV over the 30 samples of the level row. Q_D gives 6.1 mV of it, the m-group 2.3 mV, and every other group less than 1.6 mV (model bench, sigma_GROUP_mv). The other project rows hold I_op within 20 uA +-20% wherever a figure is taken (17.9 to 21.9 uA seen), so no figure comes from the zero or the unstable equilibrium of the self-biased loop. The output never rises more than 5% above its final value during either ramp (worst 0.094% above, tt, 1 ms), the 1 ms ramp settles at ff, -40 C and 3.6 V with bcs passives too (startup_fast_cold, 0.00007%), every HBT's base-emitter voltage stays above -0.8 V (worst -0.41 V) and every sg13_hv gate-source voltage below 3.3 V (worst 2.88 V), and the trim bench proves that every code lands on its own tap. The level and tc benches print the aid each operating point needed, and in that run every operating point converged in gmin stepping, none needed source stepping, and no bench retries an analysis.
+The model's own sigma of the untrimmed level, from its 1000 samples, is 7.04 to 7.08 mV at the five corners, against the transistors' 6.58 to 6.63 mV over the 30 samples of the level row. Q_D gives 6.1 mV of it, the m-group 2.3 mV, and every other group less than 1.6 mV (model bench, sigma_GROUP_mv). The other project rows hold I_op within 20 uA +-20% wherever a figure is taken (17.9 to 21.8 uA seen), so no figure comes from the zero or the unstable equilibrium of the self-biased loop. The output never rises more than 5% above its final value during either ramp (worst 0.058% above, slow_cold, 1 ms), every HBT's base-emitter voltage stays above -0.8 V (worst -0.0005 V) and every sg13_hv gate-source voltage below 3.3 V (worst 2.78 V), and the trim bench proves that every code lands on its own tap. The level and tc benches print the aid each operating point needed. In that run every operating point converged in gmin stepping and none needed source stepping. One temperature sweep of the tc bench, at sf_cold, failed at its hot start and ran once more from the cold end (aid_cold_start), as the model bench's whole-circuit sweeps did at two of its three codes there (doc/failures.rst). No other analysis is repeated.
+
+Every DC analysis solves at reltol 1e-6, and the start-up and kick transients at 1e-4 with KLU. tc_kink shows what that buys. At 1e-4 the temperature sweep carried steps of about 50 uV between neighbouring points, whose place moved from run to run, and at 1e-6 the largest distance is the curve's own curvature near 85 C, below 5 uV.
 
 doc/datasheet.md gives the macro's characteristics for integration, with the curves of that run.
 
@@ -85,11 +101,11 @@ Each layout script checks what a capacitance-only extraction can't show and writ
 
 Q_D and the m-group, R', R'' and R_ks, and Q_S and Q_C each share one centroid exactly. R_main's centroid lies 0.64 um from the ladder's, which no ratio needs. The whole-reference benches simulate okeref_cgen and okeref_comp from Magic's netlist with the schematic's selft=0 added to every npn13G2 (`make extracted`, layout/selfheating.py), because the HBT thermal nodes stalled the operating points (doc/failures.rst).
 
-Three planted faults were caught in that run. A Miller capacitor a tenth of its size in the buffer fails phase_margin (-5.9 deg at worst), the tree's vlog divider returned to tap0 fails model_agreement at every corner (29.8 to 30.8 mV), and one R_main unit strapped across in layout/rref.py stops that script's count, which LVS can't see.
+Three planted faults were caught in that run. A Miller capacitor a tenth of its size in the buffer fails phase_margin (19.0 deg at worst), the vlog rail's strips returned to bot instead of avss fail model_agreement at every corner (13.02 to 13.04 mV), and one R_main unit strapped across in layout/rref.py stops that script's count, which LVS can't see.
 
 ## Crossings
 
-Every block's shortest bench ran once outside CI at the crossings of the specification's ranges, from benches/crossings.toml. doc/crossings.rst gives the table with the command of each line. The cases that failed were mended and kept as a corner and a row of signoff/okeref.toml. The trim bench at sf, 85 C and 3.6 V, which lost 8 of its 64 codes with the default solver, solves them all since its deck uses KLU.
+The shortest benches of the buffer and the tree (psrr, stability, both start-up ramps, trim, kick) and tc ran once outside CI at the crossings of the specification's ranges, from benches/crossings.toml, on the circuit of the last whole CI run. doc/crossings.rst gives the table with the command of each line. Earlier failing cases were mended and kept in signoff/okeref.toml, as the corners slow_cold_fast_passives and sf_cold and the rows startup_fast_cold, startup_slow_hot and tc_sf. Two crossings fail and stay open on signoff/pending. At sf, 85 C and 3.6 V the operating point from nothing fails at reltol 1e-6, so psrr, stability and trim give no figure there, and at sf, -40 C and 3.6 V the 1 ms ramp stops at the loop's snap, which a finer step passes at about 6 core-minutes more of CI.
 
 ## Model
 
@@ -169,10 +185,10 @@ Exits 3 and 4 each print one line on standard error. Python keeps 1 for a crash 
 
 ## Set-up
 
-The project needs ngspice 45, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk) with its KLayout PCells, KLayout, Magic and Netgen, Python 3 with pytest and the klayout module, GNU make, and `signoff`, the project's sign-off tool, which is required. It runs every bench at the corners, draws the mismatch samples, runs DRC, LVS and extraction on the drawn cells and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. In the last whole run all four configurations ended in SIGNOFF PASS, and signoff/pending holds no row.
+The project needs ngspice 45, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk) with its KLayout PCells, KLayout, Magic and Netgen, Python 3 with pytest and the klayout module, GNU make, and `signoff`, the project's sign-off tool, which is required. It runs every bench at the corners, draws the mismatch samples, runs DRC, LVS and extraction on the drawn cells and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. In the last whole run all four configurations ended in SIGNOFF PASS. signoff/pending holds no failing row, only the parts not built yet (standby, the 0.6 V output, the layout of the other blocks) and the two open crossings, and CI prints it.
 
 ```
-make            # trimmed level at the typical corner
+make            # the drawn cells, their extracted netlists, then the trimmed level at tt with nominal devices
 make layout     # build/gds/CELL.gds and CELL.json of the three drawn cells
 make extracted  # Magic's netlists of the drawn cells with HBTs, with selft=0
 make pictures   # doc/CELL.png from the GDS
@@ -180,20 +196,21 @@ make plots      # doc/plot_*.png from the run folders of the last signoff run of
 make test       # layout, extraction, pytest, then signoff run on every configuration in signoff/
 ```
 
-`.ci/run` installs what the tests use (matplotlib too, for the plots), calls `make test`, and prints its wall time and the processor time of everything it ran, the package installs included. Its last whole run on a clean clone took 16.6 minutes on 8 cores and 108.9 core-minutes, so a 2-core machine needs about 55 minutes. An earlier whole run, before a last tidying of the model bench, gave the same figures in every row. The benches of signoff/okeref.toml took, in minutes of run time summed over their runs, from the times of each run folder's files.
+`.ci/run` installs what the tests use (matplotlib too, for the plots), runs `make` once as a new user would, calls `make test`, and prints its wall time and the processor time of everything it ran, the package installs included. Its last whole run on a clean clone took 22.1 minutes on 8 cores and 132.2 core-minutes, so a 2-core machine needs about 70 minutes. `make` alone took about 25 s on an idle machine, 12 s for the layouts and their extraction and 11 s for the level. The benches of signoff/okeref.toml took, in minutes of run time summed over their runs, from the times of each run folder's files.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| tc | 94 | 28.3 |
-| trim | 4 of 64 codes | 17.0 |
-| level | 94 | 16.1 |
-| start-up | 10 | 9.8 |
-| model | 4 | 9.2 |
-| stability | 12 | 4.9 |
-| psrr | 4 | 1.4 |
-| noise | 4 | 0.8 |
+| tc | 95 | 26.1 |
+| trim | 5 of 64 codes | 23.5 |
+| model | 5 | 15.2 |
+| level | 95 | 14.5 |
+| kick | 10 | 8.9 |
+| start-up | 13 | 8.8 |
+| stability | 15 | 6.0 |
+| psrr | 5 | 1.2 |
+| noise | 5 | 1.2 |
 
-The two planted circuit faults took 151 s of wall time side by side, rerunning the stability bench and the model bench at every corner, and the three analog configurations under 2 minutes together, their DRC about 6 s a cell. The level, tc, trim and model decks solve with KLU, which halved the trim bench against the default solver.
+The two planted circuit faults took 367 s of wall time side by side, rerunning the stability bench and the model bench at every corner, and the three analog configurations about 2 minutes together, their DRC about 7 s a cell. The level, tc, trim and model decks and the start-up and kick transients solve with KLU. The temperature sweeps of the tc and model benches start at 85 C, where a first point is about twice as fast to solve as at -40 C, which saved about 28 core-minutes against a run that swept up from -40 C.
 
 ## Documents
 

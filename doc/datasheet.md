@@ -2,7 +2,7 @@
 
 Okeref is a 1.000 V voltage reference macro for the column ADCs of an image sensor on IHP SG13G2. A compensated npn13G2 current generator makes a current of about 20 uA whose drift cancels that of the rppd resistor, a cascoded PMOS mirror copies it into a string of identical rppd units, a 64:1 tree of transmission gates picks one tap of that string, and a two-stage Miller buffer with cascode compensation drives the output through a compensator diode. The tree's internal rail and the buffer's output stage are referred so that supply ripple at the ADCs' line rate, 10 to 250 kHz, stays off the output. The level is a ratio of resistors times a compensated base-emitter voltage. It is trimmed once, at 27 C and 3.3 V, through six static code pins, and needs no clock and no reference of its own.
 
-Every figure below comes from one run of `.ci/run` on a clean clone of the project (`signoff run signoff/okeref.toml`, the run that wrote the plots in this folder). Each whole-circuit bench simulates the drawn core (okeref_cgen, okeref_comp, okeref_rref) from its extracted netlist, capacitance only, and the mirror, bias, start-up, tree, filter and buffer from their schematics with estimated wire loads. The column Source says which bench and row made each figure. Nominal devices run at tt, slow_cold (ss, -40 C, 3.0 V, wcs passives and HBTs), fast_hot (ff, 85 C, 3.6 V, bcs) and slow_cold_fast_passives (ss, -40 C, 3.0 V, bcs), and 30 fixed-seed mismatch samples run at each of the first three where the row says so.
+Every figure below comes from one run of `.ci/run` on a clean clone of the project (`signoff run signoff/okeref.toml`, the run that wrote the plots in this folder). Each whole-circuit bench simulates the drawn core (okeref_cgen, okeref_comp, okeref_rref) from its extracted netlist, capacitance only, and the mirror, bias, start-up, tree, filter and buffer from their schematics with estimated wire loads. The column Source says which bench and row made each figure. Nominal devices run at tt, slow_cold (ss, -40 C, 3.0 V, wcs passives and HBTs), fast_hot (ff, 85 C, 3.6 V, bcs), slow_cold_fast_passives (ss, -40 C, 3.0 V, bcs) and sf_cold (sf, -40 C, 3.0 V), and 30 fixed-seed mismatch samples run at each of the first three where the row says so.
 
 ## Pins
 
@@ -26,36 +26,41 @@ The trim pins are static. Tie each to avss or avdd, or drive it from a register 
 
 ## Electrical characteristics
 
-Typical is tt with nominal devices at 27 C and 3.3 V unless a condition says otherwise. Min and max run over the four corners and, where stated, the 30 samples at each of tt, slow_cold and fast_hot.
+Typical is tt with nominal devices at 27 C and 3.3 V unless a condition says otherwise. Min and max run over the five corners and, where stated, the 30 samples at each of tt, slow_cold and fast_hot.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| output after trim | 27 C, 3.3 V, every sample | 0.99929 | 1.00002 | 1.00074 | V | level, rows function_tt, function, level |
-| output before trim, sigma | code 32, 27 C, 3.3 V, 30 samples a corner | 6.67 | 6.70 | 6.73 | mV | level, row level_untrimmed_sigma |
-| temperature coefficient | box method, -40 to 85 C after trim, every sample | 3.6 | | 65.4 | ppm/C | tc, row tc |
-| temperature coefficient | nominal devices | 4.9 | 4.9 | 17.5 | ppm/C | tc, row tc_nominal |
-| output noise | 10 Hz to 100 kHz into 20 pF, code 32 | 29.9 | 34.5 | 38.3 | uVrms | noise, row noise |
-| supply rejection | 1 kHz | 56.3 | 57.0 | 58.6 | dB | psrr, row psrr |
-| buffer phase margin | 5, 20 and 50 pF | 75.6 | 99.8 at 20 pF | 118 | deg | stability, row phase_margin |
-| settling after power-up | 50 us after a 10 us or 1 ms ramp from 0 V | | 0.003 | 0.019 | % of final | startup, row startup |
-| overshoot at power-up | during and after either ramp | | | 0.094 | % of final | startup, row startup_peak |
-| supply current | after start-up, tt only | | 201.6 | | uA | startup, row supply_current |
-| supply current | 27 C, 3.3 V, each corner's process | 186.2 | 201.6 | 220.4 | uA | model, figure idd |
-| trim step | adjacent codes | 1.452 | 1.457 | 1.463 | mV | trim, row trim_step |
-| trim reach below the ladder centre | code 0 | 45.64 | 45.84 | 46.07 | mV | trim, row trim_down |
-| trim reach above the ladder centre | code 63 | 45.63 | 45.84 | 46.07 | mV | trim, row trim_up |
-| output impedance | 1 kHz, code 32, each corner's temperature and supply | 1.59 | 2.10 | 2.70 | Ohm | model, figure zout_transistors_1k_ohm |
-| output impedance | 100 kHz, code 32, each corner's temperature and supply | 88.4 | 136.4 | 136.4 | Ohm | model, figure zout_transistors_100k_ohm |
+| output after trim | 27 C, 3.3 V, every sample | 0.99931 | 0.99967 | 1.0007 | V | level, rows function_tt, function, level |
+| output before trim, sigma | code 32, 27 C, 3.3 V, 30 samples a corner | 6.58 | 6.60 | 6.63 | mV | level, row level_untrimmed_sigma |
+| temperature coefficient | box method, -40 to 85 C after trim, every sample | 3.1 | | 58.7 | ppm/C | tc, row tc |
+| temperature coefficient | nominal devices | 4.7 | 4.7 | 16.8 | ppm/C | tc, rows tc_nominal, tc_sf |
+| output noise | 10 Hz to 100 kHz into 20 pF, code 32 | 29.0 | 33.6 | 37.3 | uVrms | noise, row noise |
+| supply rejection | 1 kHz | 83.1 | 84.7 | 85.4 | dB | psrr, row psrr |
+| supply rejection | 10 kHz | 63.9 | 65.6 | 66.1 | dB | psrr, row psrr_10k |
+| supply rejection | 100 kHz | 52.8 | 53.9 | 53.9 | dB | psrr, row psrr_100k |
+| buffer phase margin | 5, 20 and 50 pF | 65.7 | 79.3 at 20 pF | 86.4 | deg | stability, row phase_margin |
+| settling after a sampling kick | 2 pF connected once every 5 us, 20 and 50 pF, 2 us after each connection | | 0.00005 | 0.00015 | % | kick, row kick_settle |
+| dip at a sampling kick | 2 pF into 20 pF | 76.6 | 77.8 | 77.9 | mV | kick, figure dip_mv |
+| dip at a sampling kick | 2 pF into 50 pF | 35.3 | 35.6 | 35.6 | mV | kick, figure dip_mv |
+| settling after power-up | 50 us after a 10 us or 1 ms ramp from 0 V | | 0.003 | 0.020 | % of final | startup, row startup |
+| overshoot at power-up | during and after either ramp | | | 0.058 | % of final | startup, row startup_peak |
+| supply current | after start-up, tt only | | 210.5 | | uA | startup, row supply_current |
+| supply current | 27 C, 3.3 V, each corner's process | 194.4 | 210.5 | 230.0 | uA | model, figure idd |
+| trim step | adjacent codes | 1.449 | 1.455 | 1.462 | mV | trim, row trim_step |
+| trim reach below the ladder centre | code 0 | 45.64 | 45.83 | 46.06 | mV | trim, row trim_down |
+| trim reach above the ladder centre | code 63 | 45.64 | 45.83 | 46.07 | mV | trim, row trim_up |
+| output impedance | 1 kHz, code 32, each corner's temperature and supply | 1.18 | 1.78 | 1.96 | Ohm | model, figure zout_transistors_1k_ohm |
+| output impedance | 100 kHz, code 32, each corner's temperature and supply | 111.0 | 166.0 | 166.0 | Ohm | model, figure zout_transistors_100k_ohm |
 
-Every figure above is from the transistors. The next ones are from the Verilog-A model, fitted at each corner by the model bench and compared with the whole circuit there.
+The supply rejection rows take vout against a 1 V ripple on avdd. The buffer input carries -85.5, -66.8 and -57.2 dB of it at 1, 10 and 100 kHz at worst (psrr bench, figures inp_1k_db, inp_10k_db and inp_100k_db), and the curve below shows both. Every figure above is from the transistors. The next ones are from the Verilog-A model, fitted at each corner by the model bench and compared with the whole circuit there.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| model against transistors | codes 0, trimmed and 63, 3.0, 3.3 and 3.6 V, -40 to 85 C | 0.067 | 0.067 | 0.108 | mV | model, row model_agreement |
-| model's integrated noise against transistors | as the noise row | 0.60 | 0.82 | 1.28 | % | model, row model_noise |
-| model's impedance against transistors | 1 kHz and 100 kHz | 1.61 | 1.61 | 6.25 | % | model, row model_impedance |
+| model against transistors | codes 0, trimmed and 63, 3.0, 3.3 and 3.6 V, -40 to 85 C | 0.016 | 0.017 | 0.018 | mV | model, row model_agreement |
+| model's integrated noise against transistors | as the noise row | 1.24 | 1.49 | 1.70 | % | model, row model_noise |
+| model's impedance against transistors | 1 kHz and 100 kHz | 1.69 | 1.69 | 1.96 | % | model, row model_impedance |
 | output before trim, sigma | 1000 model samples | 7.04 | 7.06 | 7.08 | mV | model, figure sigma_untrimmed_mv |
-| yield after trim | 1000 model samples within 1.000 V +-2 mV | 99.8 | 100 | 100 | % | model, row model_yield |
+| yield after trim | 1000 model samples within 1.000 V +-2 mV | 100 | 100 | 100 | % | model, row model_yield |
 
 ## Curves
 
@@ -95,15 +100,15 @@ The three drawn cells are measured from signoff's LVS figure in the same run. Th
 | okeref_cgen | 9,663 | drawn, lvs figure |
 | okeref_comp | 1,835 | drawn, lvs figure |
 | okeref_rref | 6,549 | drawn, lvs figure |
-| okeref_mirror | 9,112 | estimate |
+| okeref_mirror | 9,702 | estimate |
 | okeref_bias | 35 | estimate |
 | okeref_startup | 831 | estimate |
-| okeref_tree | 19,760 | estimate |
+| okeref_tree | 8,528 | estimate |
 | okeref_filter | 30,000 | estimate |
-| okeref_buffer | 31,219 | estimate |
-| macro | about 109,000 | drawn cells and estimates |
+| okeref_buffer | 44,086 | estimate |
+| macro | about 111,000 | drawn cells and estimates |
 
-The filter's 20 pF and the buffer's 6.3 pF Miller capacitor with its two 2 MOhm hold resistors make more than half of the estimate. The drawn cells are shown in okeref_cgen.png, okeref_comp.png and okeref_rref.png beside this file.
+The filter's 20 pF and the buffer's 8.4 pF Miller capacitor, 6.1 pF damping capacitor and two 2 MOhm hold resistors make more than half of the estimate, which lies above the plan's 0.08 mm2. The tree shrank with its divider gone, and the buffer grew with the compensation for the row band. The drawn cells are shown in okeref_cgen.png, okeref_comp.png and okeref_rref.png beside this file.
 
 ## Model
 
