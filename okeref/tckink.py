@@ -1,7 +1,8 @@
 """Largest kink of a temperature sweep, the distance of a point from the line through its neighbours."""
 
 import math
-import numbers
+
+from okeref.tcbox import TcBoxError, values
 
 
 class TcKinkError(ValueError):
@@ -13,14 +14,10 @@ def column(sequence, name):
         raise TcKinkError(f"no {name} column")
     if isinstance(sequence, (str, bytes)):
         raise TcKinkError(f"{name} column {sequence!r} is text, not numbers")
-    found = []
-    for value in sequence:
-        if isinstance(value, bool) or not isinstance(value, numbers.Real):
-            raise TcKinkError(f"{name} {value!r} is no number")
-        if not math.isfinite(value):
-            raise TcKinkError(f"{name} {value!r} is not finite")
-        found.append(float(value))
-    return found
+    try:
+        return values(sequence, name)
+    except TcBoxError as error:
+        raise TcKinkError(str(error)) from None
 
 
 def kinks_uv(temperatures, voltages):
