@@ -38,7 +38,7 @@ The kick bench stands for the column ADCs' sampling. A 2 pF capacitor, emptied t
 
 ## Results
 
-Every figure below comes from the last whole run of `.ci/run` on a clean clone (`signoff run` on the four configurations in signoff/, 22.1 minutes on 8 cores), where all four ended in SIGNOFF PASS. okeref_cgen, okeref_comp and okeref_rref are drawn, and every bench of the whole reference simulates their extracted netlists (capacitance only), while the mirror, bias, start-up, tree, filter and buffer stay schematic with estimated wire loads. signoff prints such rows as "met on the schematic", because six blocks have no layout. The level and tc rows draw 30 fixed-seed mismatch samples at each of tt, slow_cold and fast_hot, and every other row runs at those three corners and at two corners of the project's own, slow_cold_fast_passives (ss transistors with bcs passives, -40 C, 3.0 V) and sf_cold (sf transistors, -40 C, 3.0 V). The model rows compare the fitted Verilog-A model with the whole transistor circuit at each corner.
+Every figure below comes from the last whole run of `.ci/run` on a clean clone (`signoff run` on the four configurations in signoff/, 22.0 minutes on 8 cores), where all four ended in SIGNOFF PASS. okeref_cgen, okeref_comp and okeref_rref are drawn, and every bench of the whole reference simulates their extracted netlists (capacitance only), while the mirror, bias, start-up, tree, filter and buffer stay schematic with estimated wire loads. signoff prints such rows as "met on the schematic", because six blocks have no layout. The level and tc rows draw 30 fixed-seed mismatch samples at each of tt, slow_cold and fast_hot, and every other row runs at those three corners and at two corners of the project's own, slow_cold_fast_passives (ss transistors with bcs passives, -40 C, 3.0 V) and sf_cold (sf transistors, -40 C, 3.0 V). The model rows compare the fitted Verilog-A model with the whole transistor circuit at each corner.
 
 | Row | Limit | Worst | Where | Range over corners and samples |
 |---|---|---|---|---|
@@ -196,7 +196,7 @@ make plots      # doc/plot_*.png from the run folders of the last signoff run of
 make test       # layout, extraction, pytest, then signoff run on every configuration in signoff/
 ```
 
-`.ci/run` installs what the tests use (matplotlib too, for the plots), runs `make` once as a new user would, calls `make test`, and prints its wall time and the processor time of everything it ran, the package installs included. Its last whole run on a clean clone took 22.1 minutes on 8 cores and 132.2 core-minutes, so a 2-core machine needs about 70 minutes. `make` alone took about 25 s on an idle machine, 12 s for the layouts and their extraction and 11 s for the level. The benches of signoff/okeref.toml took, in minutes of run time summed over their runs, from the times of each run folder's files.
+`.ci/run` installs what the tests use (matplotlib too, for the plots), runs `make` once as a new user would, calls `make test`, and prints its wall time and the processor time of everything it ran, the package installs included. Its last whole run on a clean clone took 22.0 minutes on 8 cores and 127.3 core-minutes, so a 2-core machine needs about 65 minutes. `make` alone took about 25 s on an idle machine, 12 s for the layouts and their extraction and 11 s for the level. The benches of signoff/okeref.toml took, in minutes of run time summed over their runs, from the times of each run folder's files.
 
 | Bench | Runs | Minutes |
 |---|---|---|
@@ -210,7 +210,7 @@ make test       # layout, extraction, pytest, then signoff run on every configur
 | psrr | 5 | 1.2 |
 | noise | 5 | 1.2 |
 
-The two planted circuit faults took 367 s of wall time side by side, rerunning the stability bench and the model bench at every corner, and the three analog configurations about 2 minutes together, their DRC about 7 s a cell. The level, tc, trim and model decks and the start-up and kick transients solve with KLU. The temperature sweeps of the tc and model benches start at 85 C, where a first point is about twice as fast to solve as at -40 C, which saved about 28 core-minutes against a run that swept up from -40 C.
+The two planted circuit faults took 400 s of wall time side by side, rerunning the stability bench and the model bench at every corner, and the three analog configurations about 2 minutes together, their DRC about 7 s a cell. The level, tc, trim and model decks and the start-up and kick transients solve with KLU. The temperature sweeps of the tc and model benches start at 85 C, where a first point is about twice as fast to solve as at -40 C, which saved about 28 core-minutes against a run that swept up from -40 C.
 
 ## Documents
 
