@@ -200,15 +200,15 @@ make test       # layout, extraction, pytest, then signoff run on every configur
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| tc | 95 | 26.1 |
-| trim | 5 of 64 codes | 23.5 |
-| model | 5 | 15.2 |
-| level | 95 | 14.5 |
-| kick | 10 | 8.9 |
-| start-up | 13 | 8.8 |
-| stability | 15 | 6.0 |
-| psrr | 5 | 1.2 |
-| noise | 5 | 1.2 |
+| tc | 95 | 25.7 |
+| trim | 5 of 64 codes | 21.2 |
+| level | 95 | 15.0 |
+| model | 5 | 14.2 |
+| start-up | 13 | 7.8 |
+| kick | 10 | 7.3 |
+| stability | 15 | 5.8 |
+| psrr | 5 | 1.1 |
+| noise | 5 | 1.1 |
 
 The two planted circuit faults took 400 s of wall time side by side, rerunning the stability bench and the model bench at every corner, and the three analog configurations about 2 minutes together, their DRC about 7 s a cell. The level, tc, trim and model decks and the start-up and kick transients solve with KLU. The temperature sweeps of the tc and model benches start at 85 C, where a first point is about twice as fast to solve as at -40 C, which saved about 28 core-minutes against a run that swept up from -40 C.
 
