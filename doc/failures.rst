@@ -162,3 +162,9 @@ First point of the temperature sweep at sf and 3.0 V
 The tc bench on sf transistors at 3.0 V with typical passives trimmed to code 35 and then failed the first point of its sweep, 85 C, through dynamic gmin, true gmin and source stepping (``signoff sim benches/crossings.toml tc --corner sf_cold --samples 0``, which sweeps at 3.0 V whatever the corner's temperature). The last node voltages held Newton iterates of kilovolts on the taps and on the tree's inner nodes, with r3_cmc's vmax warnings across R_ref, and source stepping ended on a singular matrix at the noise node NOI of a tree gate's NMOS. The solution exists, since a DC sweep of the supply from 3.3 to 3.0 V at 85 C and code 35 solved every point and put the buffer's input on tap35. An operating point solved from nothing at 85 C and 3.0 V failed at 16 of the 64 codes, with KLU and with the default solver alike, and at 25 C and 3.0 V it failed at 20 of them. gmin at 1e-11 and 1e-10, gminfactor=3 (23 of 64 codes failed), itl1=400, gshunt=1e-12, pivrel=0.1 and direct iteration from the trim's solution did not mend it. These runs were copies of the tc bench's deck at sf, extracted core.
 
 The tc bench swept from -40 C up to 85 C for a while. An operating point solved from nothing at -40 C and 3.0 V on sf converged at all 64 codes, and the sweep from -40 C reached 85 C at each of the 16 codes that failed from nothing at 85 C and at 4 of the 20 that failed at 25 C (copies of the deck again). The upward sweep was slower. At tt in one process it took 14 to 17 s against 7 to 8 s for the downward one (a timing copy of the bench, ``signoff sim`` at tt and slow_cold), because a few of its steps in the heat lose their continuation with a singular matrix at an internal node of an R_main unit, and ngspice solves them from nothing again. With the model bench's whole-circuit sweeps, which went upward for the same reason, that cost about 28 core-minutes of CI. Starting both legs at 25 C cost as much and left a start that failed at 20 of the 64 codes. The tc bench and the model bench's whole-circuit sweeps now start at 85 C, and a sweep that fails there runs once more from -40 C in the same process, counted by the figure aid_cold_start. At sf_cold the tc bench took the cold start and gave the same figures as the upward sweep alone (4.676 ppm/C, kink 4.699 uV), and the model bench took it at two of its three codes, with model.error_mv at 0.0166 mV (``signoff sim signoff/okeref.toml tc model --samples 0 --corner tt,sf_cold``). This mends the case and not its cause. An operating point solved from nothing at 25 C or 85 C on sf transistors fails at about a quarter of the codes, so the level bench, the trim bench and the heat of this sweep can meet it again once a sample or a change of the circuit moves the code. The corner sf_cold of signoff/okeref.toml and its row tc_sf run the case in CI. The model bench's whole circuit sweeps from 85 C down as well and failed at sf_cold in the same way (``signoff sim signoff/okeref.toml model --corner sf_cold --samples 0``). A copy of benches/model.py that swept its comparison from -40 C up passed there, with model.error_mv at 0.0625 mV, and at tt with 0.0311 mV, before the row-band changes of vlog and the buffer.
+
+1 ms ramp at sf, -40 C and 3.6 V
+--------------------------------
+
+With the row-band vlog rail and buffer in place, the 1 ms ramp at sf, -40 C and 3.6 V stopped with "timestep too small" at 482 us, at the loop's snap, in an m-group HBT of the extracted okeref_cgen (``signoff sim benches/crossings.toml startup --samples 0 --corner sf_hot``, whose row startup_fast_cold moves the corner to -40 C). Copies of the start-up deck at that case stopped in the start-up detector at reltol 1e-5 with the default solver and with KLU, and passed with KLU at 1e-4 and the step capped at a five-thousandth of the ramp instead of a two-thousandth, settled within 0.00008% with a peak of 0.058%. That cap doubles the time of every 1 ms run, about 6 core-minutes of CI, so the deck keeps the two-thousandth and the case stays open on signoff/pending.
+

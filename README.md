@@ -34,7 +34,7 @@ The buffer's Miller capacitor feeds the source of an NMOS cascode over the outpu
 
 The figures come from the last whole CI run, and the two rows before this design from the psrr bench at tt on the circuit with vlog at 0.8 of avdd and the Miller capacitor on the output device's gate. The psrr bench prints inp beside vout from its one sweep, and the rows psrr_10k and psrr_100k hold vout to at least 40 dB at every corner.
 
-The kick bench stands for the column ADCs' sampling. A 2 pF capacitor, emptied to avss between lines, connects to vout through an sg13_hv transmission gate for 1 us every 5 us, with 3 ns edges, at 20 and 50 pF. From the fourth line on, vout is back within 0.00015% (1.5 uV) of its running value 2 us after each connection, against the 0.1% of the row kick_settle, after a dip of 76.6 to 77.9 mV into 20 pF and 35.3 to 35.6 mV into 50 pF.
+The kick bench stands for the column ADCs' sampling. A 2 pF capacitor, emptied to avss between lines, connects to vout through an sg13_hv transmission gate for 1 us every 5 us, with 3 ns edges, at 20 and 50 pF. In the last whole CI run (extracted core, the buffer schematic), from the fourth line on, vout is back within 0.00015% (1.5 uV) of its running value 2 us after each connection, against the 0.1% of the row kick_settle, after a dip of 76.6 to 77.9 mV into 20 pF and 35.3 to 35.6 mV into 50 pF.
 
 ## Results
 
