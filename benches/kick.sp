@@ -24,12 +24,13 @@ vempty empty 0 pulse({vdd} 0 1.5u 3n 3n 2u 5u)
 .control
 set wr_singlescale
 set wr_vecnames
-op
-let iop_ua = (@n.xdut.xmirror.xcascode_in1.nsg13_hv_pmos[ids] + @n.xdut.xmirror.xcascode_in2.nsg13_hv_pmos[ids])*1e6
-print iop_ua
-
 * six lines, the largest step 50 ns, the pulse edges force the fine steps
 tran 50n 29.5u
+
+* I_op at the transient's operating point
+let iop_start = (@n.xdut.xmirror.xcascode_in1.nsg13_hv_pmos[ids] + @n.xdut.xmirror.xcascode_in2.nsg13_hv_pmos[ids])*1e6
+let iop_ua = iop_start[0]
+print iop_ua
 
 * running value before the first connection, then each line from the fourth on
 let missing = 1e30

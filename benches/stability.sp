@@ -5,6 +5,7 @@ Okeref buffer loop gain by Tian's method, code 32, load cload
 .include pins.inc
 
 vavdd avdd 0 {vdd}
+.option klu
 xdut avdd 0 trim0 trim1 trim2 trim3 trim4 trim5 vout fb fb_amp okeref_probed
 cload vout 0 {cload}
 
@@ -18,13 +19,11 @@ iprobe 0 fb_amp dc 0 ac 0
 .control
 set wr_singlescale
 set wr_vecnames
-op
-let iop_ua = (@n.xdut.xmirror.xcascode_in1.nsg13_hv_pmos[ids] + @n.xdut.xmirror.xcascode_in2.nsg13_hv_pmos[ids])*1e6
-print iop_ua
-
-* voltage injection, then current injection
+* voltage injection, then current injection; I_op from the first run's operating point
 ac dec 40 10 1g
 set voltage_run = $curplot
+let iop_at_op = vecmax((@n.xdut.xmirror.xcascode_in1.nsg13_hv_pmos[ids] + @n.xdut.xmirror.xcascode_in2.nsg13_hv_pmos[ids])*1e6)
+echo iop_ua = $&iop_at_op
 alter vprobe acmag=0
 alter iprobe acmag=1
 ac dec 40 10 1g

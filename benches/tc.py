@@ -3,10 +3,10 @@
 
 import sys
 
-from ngspice_pipe import IOP, Ngspice, SimulationError, check_iop, environment, number, trim_part, write_deck
+from ngspice_pipe import IOP, Ngspice, SimulationError, check_iop, environment, iop_ua, number, write_deck
 from okeref.tcbox import TcBoxError, box_tc
 from okeref.tckink import TcKinkError, kink_uv
-from okeref.trim import TrimError
+from okeref.trim import MEASURE_CODE, TrimError, code_for
 
 TRIM_TEMPERATURE = 27
 TRIM_SUPPLY = 3.3
@@ -19,11 +19,15 @@ def main():
     deck = write_deck("tc", "Okeref temperature coefficient", lines, saves=("v(vout)", *IOP, "v(avdd)"))
 
     with Ngspice(deck) as spice:
-        result, currents, failure = trim_part(spice, TRIM_TEMPERATURE)
-        if failure:
-            check_iop(currents, " at the trim")
-            raise failure
+        # The production trim's code from its reading at code 32. Its second reading, the verify,
+        # is the level bench's figure and moves nothing here, so it is not solved again.
+        spice.apply(MEASURE_CODE)
+        vout32, *iop = spice.operating_point(TRIM_TEMPERATURE, "v(vout)", *IOP)
+        currents = [iop_ua(*iop)]
+        check_iop(currents, " at the trim")
+        code = code_for(number("v(vout)", vout32))
 
+        spice.apply(code)
         spice.send(f"alter vavdd dc={supply}")
         temperatures, vout, *iop, avdd = spice.temperature_rising(*SWEEP, ("v(vout)", *IOP, "v(avdd)"), "sweep.txt")
         spice.print_aids()
@@ -35,7 +39,7 @@ def main():
     print(f"tc_ppm = {box_tc(temperatures, vout):.3f}")
     print(f"kink_uv = {kink:.3f}")
     print(f"kink_temp_c = {kink_temperature:g}")
-    print(f"code = {result.code}")
+    print(f"code = {code}")
     print(f"vout_min_v = {min(vout):.6f}")
     print(f"vout_max_v = {max(vout):.6f}")
     print(f"iop_min_ua = {min(iop):.4f}")
