@@ -1,9 +1,8 @@
 Okeref sampling kick, a 2 pF column capacitor connected to vout once a line, code 32, load cload
 .include dut.inc
 vavdd avdd 0 {vdd}
-* The transient solves with KLU at reltol=1e-4, as the start-up deck does. At 1e-6 it stopped 0.5 ns after
-* its start in the saturated start-up detector at every corner, and the default solver at 1e-4 stopped 3 ns
-* after the second connection at ff, -40 C and 3.6 V, where KLU and a 5 ns step both pass with the same figures.
+* The transient solves with KLU at reltol=1e-4. With the start-up detector out of saturation the default
+* solver passes every cold corner as well, with the same figures, but takes about twice as long.
 .option klu reltol=1e-4
 
 * column ADC sampling capacitor, emptied to avss between lines

@@ -23,10 +23,8 @@ TRIM_SUPPLY = 3.3
 # core and buffer sweeps for the fit, and the whole circuit's for the comparison
 FIT_SWEEP = (85, -40, -5)
 COMPARISON_SWEEP = (-40, 85, 5)
-# A moved group shifts the level by nearly a straight line in temperature, so its ends suffice. The
-# sweep passes through four more points on the way, because a single step from 85 to -40 C failed at
-# most groups and solved -40 C again from nothing.
-GROUP_SWEEP = (85, -40, -25)
+# A moved group shifts the level by nearly a straight line in temperature, so its ends suffice.
+GROUP_SWEEP = (85, -40, -125)
 
 SAMPLES = 1000
 SAMPLE_SEED = 20261225
@@ -227,11 +225,9 @@ def group_point(spice):
     """Level at code 32 less V_BE(Q_C) at 85 C and -40 C and 3.3 V, with the temperatures."""
     vectors = ["v(tap32)", "v(fb)", *CORE_IOP]
     start, stop, step = GROUP_SWEEP
-    points = round((stop - start) / step) + 1
-    temperature, tap32, fb, *iop = spice.table(f"dc temp {start} {stop} {step}", "temp-sweep", points, vectors, "group.txt")
+    temperature, tap32, fb, *iop = spice.table(f"dc temp {start} {stop} {step}", "temp-sweep", 2, vectors, "group.txt")
     check_iop([(first + second) * 1e6 for first, second in zip(*iop)], " with a group moved")
-    ends = [0, -1]
-    return (np.array(tap32) - (np.array(fb) - 1.0))[ends], np.array(temperature)[ends]
+    return np.array(tap32) - (np.array(fb) - 1.0), np.array(temperature)
 
 
 def group_effect(moved, baseline):

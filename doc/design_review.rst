@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work by reviewers who had no part in it, and reviewed a second time by reading the plan against the specification. Each finding below names its failing case, its severity, the fix taken into the design, and the test or run that covers it. Rows 12 and 13 come from the second reading. Rows 14 to 24 come from a second review, of the layout and model plan together with the first cut, whose findings 12 to 22 they are in that order. Rows 25 to 29 come from a third review, of the row band, standby and the 0.6 V output together with the built circuit, whose findings 23, 24, 29, 30 and 31 they are in that order. Its findings 25 to 28 concern standby, which is not built yet, and signoff/pending lists them.
+The plan was reviewed before design work by reviewers who had no part in it, and reviewed a second time by reading the plan against the specification. Each finding below names its failing case, its severity, the fix taken into the design, and the test or run that covers it. Rows 12 and 13 come from the second reading. Rows 14 to 24 come from a second review, of the layout and model plan together with the first cut, whose findings 12 to 22 they are in that order. Rows 25 to 29 come from a third review, of the row band, standby and the 0.6 V output together with the built circuit, whose findings 23, 24, 29, 30 and 31 they are in that order. Its findings 25 to 28 concern standby, which is not built yet, and signoff/pending lists them. Rows 30 to 35 come from a fourth review, of the row band as built and of CI's cost on a slower host, whose findings 32 to 35, 37 and 38 they are in that order. Its findings 36, 39 and 40 concern standby and the 0.6 V output, and signoff/pending lists them.
 
 .. list-table::
    :header-rows: 1
@@ -157,3 +157,33 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - serious
      - A kick bench with a 2 pF capacitor through an sg13_hv transmission gate at 20 and 50 pF. The detector stays saturated through every kick and the injector off, so the circuit does not fail there. The kick bench stopped in the detector at ff, -40 C and 3.6 V into 50 pF with the default solver and passed with KLU and with a 5 ns step alike, so the solver fails there. The kick transient solves with KLU at reltol=1e-4.
      - row kick_settle (within 0.1% 2 us after each connection, every corner), figure kick.dip_mv
+   * - 30
+     - CI's cost depended on the host. The clean clone that took 127.3 core-minutes on one host took 291.8 on an Intel Xeon at 2.00 GHz, about 1550 yardsticks, and two cores of that host would have needed about 150 minutes against CI's 120. The trim bench alone took 11.6 minutes a corner there.
+     - serious
+     - The trim bench steps its codes by continuation with a hold on vlog between codes, the tc bench trims from its reading at code 32 without solving the verify again, the AC and transient decks read I_op from their own analysis's operating point, the AC decks solve with KLU, and both circuit faults aim at rows of one corner. .ci/run prints the host's processor and cores beside its core-seconds.
+     - the cost table of the last whole clean-clone run in the README, in core-minutes and yardsticks, with the yardstick's figure and the host
+   * - 31
+     - The vlog rail fault was caught only by model_agreement, so it reran the model bench at five corners, and the Miller capacitor fault reran fifteen stability sweeps.
+     - serious
+     - The vlog rail fault fails model_agreement_tt, the model's comparison with the whole circuit at the typical corner, and the Miller capacitor fault fails phase_margin_heavy_load, the stability bench into 50 pF at the typical corner.
+     - signoff's faults check on signoff/okeref.toml, and its cost in the README
+   * - 32
+     - The start-up detector HBT sat in deep saturation while running, with V_CE of 7 mV and V_BC of 0.80 to 0.92 V. Its base took part of the sense current, and every cold transient that stopped, stopped in it.
+     - serious
+     - DETECTOR_FIX
+     - row startup_detector_vbc (start-up bench, every corner, both ramps); the open crossings retried in doc/crossings.rst
+   * - 33
+     - The row band runs to 250 kHz, and the rows stopped at 100 kHz, where vout's rejection falls about 35 dB a decade. It is 40.0 dB at 250 kHz at ss, 85 C and 3.0 V with wcs passives.
+     - serious
+     - The psrr bench prints psrr_250k_db and inp_250k_db from its one sweep.
+     - row psrr_250k (at least 40 dB, every corner); doc/crossings.rst at every crossing
+   * - 34
+     - The specification asks that one circuit fault move a figure of the model. Aiming the vlog rail fault at another row would leave no fault that the model's comparison catches.
+     - serious
+     - The vlog rail fault stays on the model's comparison with the whole circuit, through a row that runs it at one corner.
+     - row model_agreement_tt and the fault vlog_rail_on_bot of signoff/okeref.toml
+   * - 35
+     - A detector out of saturation leaves its collector at V_BE - 0.3 V, which would hold the injector near threshold at ff and 85 C if it still drove the injector's gate, and a pull-up cut on awake would pass nothing before I_op exists.
+     - serious
+     - RELEASE_FIX
+     - row startup_supply_half_iop (the supply at which I_op passes half its final value in the 1 ms ramp, at most 2.2 V, every corner); the standby rows once standby is built

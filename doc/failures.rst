@@ -168,3 +168,17 @@ The tc bench swept from -40 C up to 85 C for a while. An operating point solved 
 
 With the row-band vlog rail and buffer in place, the 1 ms ramp at sf, -40 C and 3.6 V stopped with "timestep too small" at 482 us, at the loop's snap, in an m-group HBT of the extracted okeref_cgen (``signoff sim benches/crossings.toml startup --samples 0 --corner sf_hot``, whose row startup_fast_cold moves the corner to -40 C). Copies of the start-up deck at that case stopped in the start-up detector at reltol 1e-5 with the default solver and with KLU, and passed with KLU at 1e-4 and the step capped at a five-thousandth of the ramp instead of a two-thousandth, settled within 0.00008% with a peak of 0.058%. That cap doubles the time of every 1 ms run, about 6 core-minutes of CI, so the deck keeps the two-thousandth and the case stays open on signoff/pending.
 
+
+Trim codes solved from nothing at every code
+--------------------------------------------
+
+The trim bench's DC sweep of the code fell back on gmin stepping from nothing at each of the 64 codes, about 1300 Newton iterations and 4 s a code, 305 s at tt. The cause is the level inputs on the current-fed vlog rail. A code step moves a trim pin by the whole supply, and Newton's first iterates after it pull vlog far from its level, since only the mirror unit's 10 uA and the strips hold it. The tree alone with vlog from an ideal source stepped through all 64 codes by continuation (1646 iterations in all), and with vlog from a 10 uA source it fell back at 60 of them. A limit of 400 iterations a point (itl2), the pins driven through 100 Ohm or 1 MOhm, the keepers left out, and a code ramped in sixteenths between whole codes did not mend it, and the ramp failed outright halfway between two codes, where the level inputs draw more than the rail gives. These runs were scratch decks at tt, extracted core.
+
+The trim deck now ties vlog through 10 Ohm to its own running level, read from an operating point at code 32, at each half code of its sweep, and reads every code at the whole code that follows, where the tie carries no current and adds nothing to the matrix. A tie 7 mV off the running level (2.2 V) failed at every code again, so the deck takes the level from the circuit. At tt the bench took 23 s instead of 305 s and gave every figure the same to 0.1 uV (``signoff sim signoff/okeref.toml trim --corner tt``, extracted core). At slow_cold_fast_passives the continuation still fails at every code, with a singular matrix at an internal node of an R_main unit, and it failed at 4 of 8 codes even with the tie held on throughout, so that corner still solves every code from nothing (66 fallbacks, about 150 s). The five corners gave the figures of the last whole CI run.
+
+Operating points from nothing cost most of CI
+---------------------------------------------
+
+An operating point of the whole reference from nothing takes about 1300 Newton iterations of dynamic gmin stepping at tt, about 4 s, and half of them come with the tree, whose 300 PSP devices also make each iteration 1.7 times as long (1.25 s and 675 iterations with the tree replaced by a wire to tap32). Most of the hard steps lie between a gmin of 1e-6 and 1e-8, where the loop comes on and the trim pin nodes of the level inputs turn NaN in the Newton iterates. The level bench solves two such points a run and the tc bench two and a sweep, at 95 runs each. Three ways to make the point cheaper were tried in scratch decks at tt and not taken. ngspice's own settings changed the count without a trend (gminfactor from 2 to 30 gave 925 to 1318 iterations, and itl1, reltol at 1e-4, abstol, vntol and rshunt left it as it was), and source stepping and spice3 gmin stepping failed. Nodesets at the running point, on 48 nodes of the loop, buffer and level inputs or on every node, left direct iteration failing and gmin stepping as long, and every node's nodeset made the run 97 s. A tie of vlog to 2.2 V and of the mirror's gate line to avdd less 1.574 V through 10 Ohm for the first point of a two-point sweep, released at the second, took 547 iterations at tt and agreed within 0.1 uV, but at slow_cold, where the gate line sits 0.1 V lower, the release fell back on gmin stepping twice and took 2250 iterations, and a tie of vlog alone did the same there.
+
+A DC analysis in ngspice always starts from nothing, so the runs now solve no point twice where one analysis can carry it. The AC and transient decks read I_op from their own analysis's operating point instead of an extra one, and the tc bench takes the code from its reading at code 32 without solving the verify, which is the level bench's figure.
