@@ -170,7 +170,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
    * - 32
      - The start-up detector HBT sat in deep saturation while running, with V_CE of 7 mV and V_BC of 0.80 to 0.92 V. Its base took part of the sense current, and every cold transient that stopped, stopped in it.
      - serious
-     - DETECTOR_FIX
+     - The sense current passes an NMOS diode before R_th, two diode HBTs take the current above V_BE/R_th, and the detector HBT copies half of it under an NMOS cascode whose gate sits on sense, so its collector stays at or above its base. The 1 ms ramp solves at reltol 1e-5, where KLU at 1e-4 stopped at the loop's snap at one corner.
      - row startup_detector_vbc (start-up bench, every corner, both ramps); the open crossings retried in doc/crossings.rst
    * - 33
      - The row band runs to 250 kHz, and the rows stopped at 100 kHz, where vout's rejection falls about 35 dB a decade. It is 40.0 dB at 250 kHz at ss, 85 C and 3.0 V with wcs passives.
@@ -185,5 +185,5 @@ The plan was reviewed before design work by reviewers who had no part in it, and
    * - 35
      - A detector out of saturation leaves its collector at V_BE - 0.3 V, which would hold the injector near threshold at ff and 85 C if it still drove the injector's gate, and a pull-up cut on awake would pass nothing before I_op exists.
      - serious
-     - RELEASE_FIX
+     - The detector's current reaches the injector's gate through a PMOS and an NMOS mirror that pull start down with about 50 uA of capability, so the release rests on that sink alone and not on the pull-up's current or on start's high level. The pull-up's gate moved from sense to the detector's base. The second source of vlog comes with standby.
      - row startup_supply_half_iop (the supply at which I_op passes half its final value in the 1 ms ramp, at most 2.2 V, every corner); the standby rows once standby is built

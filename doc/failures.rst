@@ -141,7 +141,7 @@ A kick of the same kind with another capacitor, line time and switch stopped wit
 Operating point at sf, 85 C and 3.6 V at reltol 1e-6
 -----------------------------------------------------
 
-With every DC analysis at reltol 1e-6, the psrr, stability and trim benches at sf, 85 C and 3.6 V failed their operating point from nothing through dynamic gmin, true gmin, source and transient stepping, ending in NaN on every node (``signoff sim benches/crossings.toml psrr stability trim --samples 0 --corner sf_hot``, extracted core). Copies of a deck holding only the operating point converged at reltol 1e-4 and with gmin at 1e-10, and failed at 1e-5, with KLU, with gminsteps=200, srcsteps=200, gminfactor=2, itl1=1000, vntol=1e-7, pivrel=1e-2 with pivtol=1e-15, and abstol=1e-12. gmin at 1e-10 moved the output at code 32 by 160 uV at tt and 120 uV at fast_hot, so it is not taken. The temperature sweep there passes, and so do both ramps. The case stays open on signoff/pending.
+With every DC analysis at reltol 1e-6, the psrr, stability and trim benches at sf, 85 C and 3.6 V failed their operating point from nothing through dynamic gmin, true gmin, source and transient stepping, ending in NaN on every node (``signoff sim benches/crossings.toml psrr stability trim --samples 0 --corner sf_hot``, extracted core). Copies of a deck holding only the operating point converged at reltol 1e-4 and with gmin at 1e-10, and failed at 1e-5, with KLU, with gminsteps=200, srcsteps=200, gminfactor=2, itl1=1000, vntol=1e-7, pivrel=1e-2 with pivtol=1e-15, and abstol=1e-12. gmin at 1e-10 moved the output at code 32 by 160 uV at tt and 120 uV at fast_hot, so it is not taken. The temperature sweep there passes, and so do both ramps. The case stays open on signoff/pending. With the start-up detector out of saturation the psrr and stability decks still fail there in the same way, with a singular matrix at an internal node of an R_main unit, while the trim bench's operating point at code 32 solves (``signoff sim benches/crossings.toml psrr stability trim --samples 0 --corner sf_hot``).
 
 
 DC solutions stopped short of the true one
@@ -166,7 +166,7 @@ The tc bench swept from -40 C up to 85 C for a while. An operating point solved 
 1 ms ramp at sf, -40 C and 3.6 V
 --------------------------------
 
-With the row-band vlog rail and buffer in place, the 1 ms ramp at sf, -40 C and 3.6 V stopped with "timestep too small" at 482 us, at the loop's snap, in an m-group HBT of the extracted okeref_cgen (``signoff sim benches/crossings.toml startup --samples 0 --corner sf_hot``, whose row startup_fast_cold moves the corner to -40 C). Copies of the start-up deck at that case stopped in the start-up detector at reltol 1e-5 with the default solver and with KLU, and passed with KLU at 1e-4 and the step capped at a five-thousandth of the ramp instead of a two-thousandth, settled within 0.00008% with a peak of 0.058%. That cap doubles the time of every 1 ms run, about 6 core-minutes of CI, so the deck keeps the two-thousandth and the case stays open on signoff/pending.
+With the row-band vlog rail and buffer in place, the 1 ms ramp at sf, -40 C and 3.6 V stopped with "timestep too small" at 482 us, at the loop's snap, in an m-group HBT of the extracted okeref_cgen (``signoff sim benches/crossings.toml startup --samples 0 --corner sf_hot``, whose row startup_fast_cold moves the corner to -40 C). Copies of the start-up deck at that case stopped in the start-up detector at reltol 1e-5 with the default solver and with KLU, and passed with KLU at 1e-4 and the step capped at a five-thousandth of the ramp instead of a two-thousandth, settled within 0.00008% with a peak of 0.058%. That cap doubles the time of every 1 ms run, about 6 core-minutes of CI, so the deck keeps the two-thousandth and the case stays open on signoff/pending. With the start-up detector out of saturation and the 1 ms ramp at reltol 1e-5 (entry "Start-up detector in deep saturation" below), the same ramp settles within 0.00008% at the two-thousandth, and the row startup_sf_cold_high runs it in CI.
 
 
 Trim codes solved from nothing at every code
@@ -179,6 +179,15 @@ The trim deck now ties vlog through 10 Ohm to its own running level, read from a
 Operating points from nothing cost most of CI
 ---------------------------------------------
 
-An operating point of the whole reference from nothing takes about 1300 Newton iterations of dynamic gmin stepping at tt, about 4 s, and half of them come with the tree, whose 300 PSP devices also make each iteration 1.7 times as long (1.25 s and 675 iterations with the tree replaced by a wire to tap32). Most of the hard steps lie between a gmin of 1e-6 and 1e-8, where the loop comes on and the trim pin nodes of the level inputs turn NaN in the Newton iterates. The level bench solves two such points a run and the tc bench two and a sweep, at 95 runs each. Three ways to make the point cheaper were tried in scratch decks at tt and not taken. ngspice's own settings changed the count without a trend (gminfactor from 2 to 30 gave 925 to 1318 iterations, and itl1, reltol at 1e-4, abstol, vntol and rshunt left it as it was), and source stepping and spice3 gmin stepping failed. Nodesets at the running point, on 48 nodes of the loop, buffer and level inputs or on every node, left direct iteration failing and gmin stepping as long, and every node's nodeset made the run 97 s. A tie of vlog to 2.2 V and of the mirror's gate line to avdd less 1.574 V through 10 Ohm for the first point of a two-point sweep, released at the second, took 547 iterations at tt and agreed within 0.1 uV, but at slow_cold, where the gate line sits 0.1 V lower, the release fell back on gmin stepping twice and took 2250 iterations, and a tie of vlog alone did the same there.
+An operating point of the whole reference from nothing takes about 1300 Newton iterations of dynamic gmin stepping at tt, about 4 s, and half of them come with the tree, whose 300 PSP devices also make each iteration 1.7 times as long (1.25 s and 675 iterations with the tree replaced by a wire to tap32). Most of the hard steps lie between a gmin of 1e-6 and 1e-8, where the loop comes on and the trim pin nodes of the level inputs turn NaN in the Newton iterates. The level bench solves two such points a run and the tc bench two and a sweep, at 95 runs each. Three ways to make the point cheaper were tried in scratch decks at tt and not taken. ngspice's own settings changed the count without a trend (gminfactor from 2 to 30 gave 925 to 1318 iterations, and itl1, reltol at 1e-4, abstol, vntol and rshunt left it as it was), and source stepping and spice3 gmin stepping failed. Nodesets at the running point, on 48 nodes of the loop, buffer and level inputs or on every node, left direct iteration failing and gmin stepping as long, and every node's nodeset made the run 97 s. A tie of vlog to 2.2 V and of the mirror's gate line to avdd less 1.574 V through 10 Ohm for the first point of a two-point sweep, released at the second, took 547 iterations at tt and agreed within 0.1 uV, but at slow_cold, where the gate line sits 0.1 V lower, the release fell back on gmin stepping twice and took 2250 iterations. With both ties set to that corner's own levels (1.3215 and 2.2245 V) it still took 2094, and a tie of vlog alone did the same there. ngspice's transient operating point (optran with gmin and source stepping off, 10 to 30 us with the supply on or ramped over 10 us) stopped with "timestep too small" and NaN on the mirror's nodes. The tree's 126 NMOS gate halves, which add little at a vlog of 2.2 V, were left out once to see what the tree costs, and the two points took as many iterations as before.
 
 A DC analysis in ngspice always starts from nothing, so the runs now solve no point twice where one analysis can carry it. The AC and transient decks read I_op from their own analysis's operating point instead of an extra one, and the tc bench takes the code from its reading at code 32 without solving the verify, which is the level bench's figure.
+
+Start-up detector in deep saturation
+------------------------------------
+
+The detector HBT had its collector on start, pulled up by about 2 uA, and its base on sense, so while running it sat with V_CE of 7 mV and V_BC of 0.80 to 0.92 V. Its collector-base junction conducted and its base took part of the sense current, and every cold transient that stopped, stopped in it. The detector now sits under an NMOS cascode with its gate on sense, and sense reaches the base through an NMOS diode, so the collector stays at or above the base. Two diode HBTs on the base take the current above V_BE/R_th, the detector copies half of it, and a PMOS and an NMOS mirror turn that current into a pull-down on start. While running the collector-base junction is reversed by 8 to 62 mV at the five corners, and the injector carries 12 pA at fast_hot. A sweep of the sense current on the cell alone put the release within 0.05 uA of the old cell's at four corners (``signoff sim signoff/okeref.toml startup --samples 0``, extracted core, and scratch decks of the cell).
+
+The first version kept the pull-up's gate on sense. With the diode in place sense sits one V_GS high even at a small current, the pull-up's V_SG fell, and the loop passed half its current only at 2.43 V of supply at tt. The pull-up's gate now sits on the detector's base, and the loop passes half its current at 1.49 to 1.86 V in the 1 ms ramp. The largest gate-source voltage is now 2.99 V, the pull-up's at fast_hot.
+
+With the new detector the 1 ms ramp at ss, -40 C and 3.0 V with bcs passives stopped with "timestep too small" at 618 us, at the start of the loop's snap, in an m-group HBT of the extracted okeref_cgen, with KLU at reltol 1e-4, and so did sf at 85 C. With the step cap at a thousandth of the ramp instead of a two-thousandth the same case passed, and ss, 85 C and 3.0 V with bcs passives stopped instead, so the snap passes or fails with the step sequence at that tolerance. KLU at 1e-5 passed all 25 ramps of the five corners (``signoff sim signoff/okeref.toml startup --samples 0`` at each corner, with the ramps at -40 C and 85 C that the rows startup_fast_cold and startup_slow_hot name), and the default solver at 1e-4 passed the 13 ramps of CI's rows in about a quarter more time than KLU at 1e-5, so the 1 ms ramp now solves with KLU at 1e-5. The 10 us ramp keeps 1e-4, and the deck in that form passed all 25 ramps again. KLU is no longer needed to pass the cold transients. Copies of the start-up and kick decks with the default solver passed both ramps at slow_cold, slow_cold_fast_passives, sf_cold and ff at -40 C and every kick at those corners, with the same figures, in about twice the time, so both decks keep KLU for its speed.

@@ -25,33 +25,37 @@ The tree's rail vlog feeds its level inputs and holds its PMOS wells. It is one 
 
 The buffer's Miller capacitor feeds the source of an NMOS cascode over the output-side input device. The output device's gate then sees only the mirror load and its own source, both on avdd, and its V_SG stays steady when avdd moves. A 16 kOhm and 6.1 pF branch from that gate to avdd damps the inner loop through the capacitor and the cascode, which rang near 7 MHz after a sampling kick without it.
 
-| Supply rejection (psrr bench, extracted core) | 1 kHz | 10 kHz | 100 kHz |
-|---|---|---|---|
-| rejection at vout, worst of five corners | 83.1 dB | 63.9 dB | 52.8 dB |
-| ripple at the buffer input inp, worst of five corners | -85.5 dB | -66.8 dB | -57.2 dB |
-| rejection at vout before this design, tt | 57.0 dB | 37.3 dB | 20.9 dB |
-| ripple at inp before this design, tt | -66.4 dB | -46.9 dB | -40.1 dB |
+| Supply rejection (psrr bench, extracted core) | 1 kHz | 10 kHz | 100 kHz | 250 kHz |
+|---|---|---|---|---|
+| rejection at vout, worst of five corners | 83.1 dB | 63.8 dB | 52.8 dB | 41.5 dB |
+| ripple at the buffer input inp, worst of five corners | -85.7 dB | -66.8 dB | -57.2 dB | -56.5 dB |
+| rejection at vout before this design, tt | 57.0 dB | 37.3 dB | 20.9 dB | not taken |
+| ripple at inp before this design, tt | -66.4 dB | -46.9 dB | -40.1 dB | not taken |
 
-The figures come from the last whole CI run, and the two rows before this design from the psrr bench at tt on the circuit with vlog at 0.8 of avdd and the Miller capacitor on the output device's gate. The psrr bench prints inp beside vout from its one sweep, and the rows psrr_10k and psrr_100k hold vout to at least 40 dB at every corner.
+The figures come from the last whole CI run, and the two rows before this design from the psrr bench at tt on the circuit with vlog at 0.8 of avdd and the Miller capacitor on the output device's gate. The psrr bench prints inp beside vout from its one sweep, and the rows psrr_10k, psrr_100k and psrr_250k hold vout to at least 40 dB at every corner up to the top of the row band. Above 100 kHz the rejection at vout falls about 35 dB a decade while inp stays near -57 dB, so the buffer's loop sets it there. It is least at slow_cold (41.5 dB), and at the crossing ss, 85 C, 3.0 V with wcs passives it is 40.04 dB (doc/crossings.rst).
 
 The kick bench stands for the column ADCs' sampling. A 2 pF capacitor, emptied to avss between lines, connects to vout through an sg13_hv transmission gate for 1 us every 5 us, with 3 ns edges, at 20 and 50 pF. In the last whole CI run (extracted core, the buffer schematic), from the fourth line on, vout is back within 0.00015% (1.5 uV) of its running value 2 us after each connection, against the 0.1% of the row kick_settle, after a dip of 76.6 to 77.9 mV into 20 pF and 35.3 to 35.6 mV into 50 pF.
 
+## Start-up detector
+
+The start-up injects into the mirror's input until a copy of I_op, the sense current, passes V_BE/R_th, and then lets go with no latch. The sense current reaches R_th and two diode-connected npn13G2 through an NMOS diode, so the diodes take the current above V_BE/R_th and no base is driven by a current. The detector npn13G2 copies half of that excess under an NMOS cascode whose gate sits on sense, one V_GS above the detector's base, so its collector stays at or above its base and the detector never saturates. A PMOS and an NMOS mirror turn its current into a pull-down on start, the injector's gate, able to sink about 50 uA, so the release rests on that sink alone and not on the pull-up's current or on start's high level. The pull-up is a PMOS with its gate on the detector's base, so its V_SG stays below 3.3 V. In the last whole CI run the detector's collector-base junction stays reversed by 16 to 55 mV while running (row startup_detector_vbc, at most 0.3 V of forward bias), and the loop passes half its current at 1.49 to 1.86 V of supply in the 1 ms ramp (row startup_supply_half_iop, at most 2.2 V). Operating points of the whole circuit put the injector at 12 pA at fast_hot. The cell draws 4 to 6 uA more than the saturated detector did.
+
 ## Results
 
-Every figure below comes from the last whole run of `.ci/run` on a clean clone (`signoff run` on the four configurations in signoff/, 22.0 minutes on 8 cores), where all four ended in SIGNOFF PASS. okeref_cgen, okeref_comp and okeref_rref are drawn, and every bench of the whole reference simulates their extracted netlists (capacitance only), while the mirror, bias, start-up, tree, filter and buffer stay schematic with estimated wire loads. signoff prints such rows as "met on the schematic", because six blocks have no layout. The level and tc rows draw 30 fixed-seed mismatch samples at each of tt, slow_cold and fast_hot, and every other row runs at those three corners and at two corners of the project's own, slow_cold_fast_passives (ss transistors with bcs passives, -40 C, 3.0 V) and sf_cold (sf transistors, -40 C, 3.0 V). The model rows compare the fitted Verilog-A model with the whole transistor circuit at each corner.
+Every figure below comes from the last whole run of `.ci/run` on a clean clone (`signoff run` on the four configurations in signoff/, 15.1 minutes on 8 cores), where all four ended in SIGNOFF PASS. okeref_cgen, okeref_comp and okeref_rref are drawn, and every bench of the whole reference simulates their extracted netlists (capacitance only), while the mirror, bias, start-up, tree, filter and buffer stay schematic with estimated wire loads. signoff prints such rows as "met on the schematic", because six blocks have no layout. The level and tc rows draw 30 fixed-seed mismatch samples at each of tt, slow_cold and fast_hot, and every other row runs at those three corners and at two corners of the project's own, slow_cold_fast_passives (ss transistors with bcs passives, -40 C, 3.0 V) and sf_cold (sf transistors, -40 C, 3.0 V). The model rows compare the fitted Verilog-A model with the whole transistor circuit at each corner.
 
 | Row | Limit | Worst | Where | Range over corners and samples |
 |---|---|---|---|---|
 | function_tt, trimmed level, nominal devices | 1.000 V +-2 mV | 0.99967 V | tt | |
 | function, trimmed level, nominal devices | 1.000 V +-2 mV | 0.99955 V | slow_cold | 0.99955 to 1.0003 V |
-| level, every mismatch sample | 1.000 V +-2 mV | 1.0007 V | slow_cold, sample 16 | 0.99931 to 1.0007 V |
-| tc, box method after trim, every sample (extracted) | at most 100 ppm/C | 58.7 ppm/C | slow_cold, sample 14 | 3.1 to 58.7 ppm/C |
+| level, every mismatch sample | 1.000 V +-2 mV | 1.0007 V | tt, sample 26 | 0.99931 to 1.0007 V |
+| tc, box method after trim, every sample (extracted) | at most 100 ppm/C | 59.8 ppm/C | slow_cold, sample 14 | 3.2 to 59.8 ppm/C |
 | tc_nominal, nominal devices (stretch, extracted) | at most 25 ppm/C | 16.8 ppm/C | slow_cold | 4.7 to 16.8 ppm/C |
 | noise, 10 Hz to 100 kHz into 20 pF (extracted) | at most 60 uVrms | 37.3 uVrms | fast_hot | 29.0 to 37.3 uVrms |
-| psrr at 1 kHz (extracted) | at least 45 dB | 83.1 dB | slow_cold | 83.1 to 85.4 dB |
+| psrr at 1 kHz (extracted) | at least 45 dB | 83.1 dB | slow_cold | 83.1 to 85.5 dB |
 | phase_margin, 5 to 50 pF | at least 50 deg | 65.7 deg | fast_hot, 50 pF | 65.7 to 86.4 deg |
-| startup, 10 us and 1 ms ramps | within 1% after 50 us | 0.020% | slow_cold, 10 us | 0.00005 to 0.020% |
-| supply_current | at most 300 uA | 210.5 uA | tt | |
+| startup, 10 us and 1 ms ramps | within 1% after 50 us | 0.019% | slow_cold, 10 us | 0.00005 to 0.019% |
+| supply_current | at most 300 uA | 216.4 uA | tt | |
 | trim_step | at most 1.5 mV | 1.462 mV | slow_cold | 1.449 to 1.462 mV |
 | trim_down | at least 45 mV | 45.64 mV | fast_hot | 45.64 to 46.06 mV |
 | trim_up | at least 45 mV | 45.64 mV | fast_hot | 45.64 to 46.07 mV |
@@ -62,20 +66,26 @@ The project's own rows add these.
 
 | Row | Limit | Worst | Where | Range |
 |---|---|---|---|---|
-| psrr_10k, supply rejection at 10 kHz (extracted) | at least 40 dB | 63.9 dB | slow_cold | 63.9 to 66.1 dB |
+| psrr_10k, supply rejection at 10 kHz (extracted) | at least 40 dB | 63.8 dB | slow_cold | 63.8 to 66.1 dB |
 | psrr_100k, supply rejection at 100 kHz (extracted) | at least 40 dB | 52.8 dB | slow_cold | 52.8 to 53.9 dB |
+| psrr_250k, supply rejection at 250 kHz (extracted) | at least 40 dB | 41.5 dB | slow_cold | 41.5 to 46.8 dB |
 | kick_settle, 2 us after each sampling kick, 20 and 50 pF | within 0.1% | 0.00015% | fast_hot, 50 pF | 0 to 0.00015% |
 | tc_kink, largest distance of a sweep point from the line through its neighbours (extracted) | at most 10 uV | 4.91 uV | slow_cold, sample 4 | 4.58 to 4.91 uV |
 | tc_sf, box method at sf transistors and 3.0 V, nominal devices | at most 100 ppm/C | 4.7 ppm/C | sf_cold | |
 | startup_slow_hot, 1 ms ramp at ss, 85 C, 3.0 V, wcs | within 1% after 50 us | 0.0003% | slow_cold at 85 C | |
 | startup_fast_cold, 1 ms ramp at ff, -40 C, 3.6 V, bcs | within 1% after 50 us | 0.00002% | fast_hot at -40 C | |
+| startup_sf_cold_high, 1 ms ramp at sf, -40 C, 3.6 V | within 1% after 50 us | SFHIGH | sf_cold at 3.6 V | |
+| startup_detector_vbc, the detector's forward V_BC while running, both ramps | at most 0.3 V | -0.016 V | fast_hot | -0.055 to -0.016 V |
+| startup_supply_half_iop, supply at half I_op in the 1 ms ramp | at most 2.2 V | 1.86 V | slow_cold_fast_passives | 1.49 to 1.86 V |
+| model_agreement_tt, the model's comparison at the typical corner | at most 1 mV | 0.017 mV | tt | |
+| phase_margin_heavy_load, buffer loop into 50 pF at the typical corner | at least 50 deg | 70.1 deg | tt | |
 | model_noise, model's integrated noise against the whole circuit's | within 10% | 1.70% | slow_cold_fast_passives | 1.24 to 1.70% |
 | model_impedance, model's impedance at 1 kHz and 100 kHz against the whole circuit's | within 20% | 1.96% | slow_cold_fast_passives | 1.69 to 1.96% |
-| level_untrimmed_sigma, output at code 32 before trim, 30 samples | at most 15 mV | 6.63 mV | slow_cold | 6.58 to 6.63 mV |
+| level_untrimmed_sigma, output at code 32 before trim, 30 samples | at most 15 mV | 7.14 mV | slow_cold | 7.08 to 7.14 mV |
 
-The model's own sigma of the untrimmed level, from its 1000 samples, is 7.04 to 7.08 mV at the five corners, against the transistors' 6.58 to 6.63 mV over the 30 samples of the level row. Q_D gives 6.1 mV of it, the m-group 2.3 mV, and every other group less than 1.6 mV (model bench, sigma_GROUP_mv). The other project rows hold I_op within 20 uA +-20% wherever a figure is taken (17.9 to 21.8 uA seen), so no figure comes from the zero or the unstable equilibrium of the self-biased loop. The output never rises more than 5% above its final value during either ramp (worst 0.058% above, slow_cold, 1 ms), every HBT's base-emitter voltage stays above -0.8 V (worst -0.0005 V) and every sg13_hv gate-source voltage below 3.3 V (worst 2.78 V), and the trim bench proves that every code lands on its own tap. The level and tc benches print the aid each operating point needed. In that run every operating point converged in gmin stepping and none needed source stepping. One temperature sweep of the tc bench, at sf_cold, failed at its hot start and ran once more from the cold end (aid_cold_start), as the model bench's whole-circuit sweeps did at two of its three codes there (doc/failures.rst). No other analysis is repeated.
+The model's own sigma of the untrimmed level, from its 1000 samples, is 7.04 to 7.08 mV at the five corners, against the transistors' 7.08 to 7.14 mV over the 30 samples of the level row. That row read 6.58 to 6.63 mV before the start-up detector changed. The new cell's devices come before okeref_rref, okeref_comp, the tree and the buffer in the netlist, so each sample's mismatch draw of those blocks changed while the draw of the mirror and the generator stayed (the first three samples at tt kept I_op at 19.5181, 19.7396 and 19.8019 uA, and their untrimmed output moved by -2.9, -0.2 and +0.3 mV), and the tc row's worst sample moved with it from 58.7 to 59.8 ppm/C. Q_D gives 6.1 mV of it, the m-group 2.3 mV, and every other group less than 1.6 mV (model bench, sigma_GROUP_mv). The other project rows hold I_op within 20 uA +-20% wherever a figure is taken (17.9 to 21.8 uA seen), so no figure comes from the zero or the unstable equilibrium of the self-biased loop. The output never rises more than 5% above its final value during either ramp (worst 0.059% above, slow_cold, 1 ms), every HBT's base-emitter voltage stays above -0.8 V (worst -0.0005 V) and every sg13_hv gate-source voltage below 3.3 V (worst 2.99 V, the start-up's pull-up at fast_hot), and the trim bench proves that every code lands on its own tap. The level and tc benches print the aid each operating point needed. In that run every operating point converged in gmin stepping and none needed source stepping. No temperature sweep of the tc bench needed its cold start, and the model bench's whole-circuit sweep at sf_cold failed at its hot start at one of its three codes and ran once more from the cold end (aid_cold_start, doc/failures.rst). No other analysis is repeated.
 
-Every DC analysis solves at reltol 1e-6, and the start-up and kick transients at 1e-4 with KLU. tc_kink shows what that buys. At 1e-4 the temperature sweep carried steps of about 50 uV between neighbouring points, whose place moved from run to run, and at 1e-6 the largest distance is the curve's own curvature near 85 C, below 5 uV.
+Every DC analysis solves at reltol 1e-6, the kick transient and the 10 us ramp at 1e-4 with KLU, and the 1 ms ramp at 1e-5 with KLU, where 1e-4 stopped at the loop's snap at one corner (doc/failures.rst). tc_kink shows what that buys. At 1e-4 the temperature sweep carried steps of about 50 uV between neighbouring points, whose place moved from run to run, and at 1e-6 the largest distance is the curve's own curvature near 85 C, below 5 uV.
 
 doc/datasheet.md gives the macro's characteristics for integration, with the curves of that run.
 
@@ -101,11 +111,11 @@ Each layout script checks what a capacitance-only extraction can't show and writ
 
 Q_D and the m-group, R', R'' and R_ks, and Q_S and Q_C each share one centroid exactly. R_main's centroid lies 0.64 um from the ladder's, which no ratio needs. The whole-reference benches simulate okeref_cgen and okeref_comp from Magic's netlist with the schematic's selft=0 added to every npn13G2 (`make extracted`, layout/selfheating.py), because the HBT thermal nodes stalled the operating points (doc/failures.rst).
 
-Three planted faults were caught in that run. A Miller capacitor a tenth of its size in the buffer fails phase_margin (19.0 deg at worst), the vlog rail's strips returned to bot instead of avss fail model_agreement at every corner (13.02 to 13.04 mV), and one R_main unit strapped across in layout/rref.py stops that script's count, which LVS can't see.
+Three planted faults were caught in that run. A Miller capacitor a tenth of its size in the buffer fails phase_margin_heavy_load, the stability bench into 50 pF at tt (25.5 deg), the vlog rail's strips returned to bot instead of avss fail model_agreement_tt, the model's comparison with the whole circuit at tt (13.03 mV), and one R_main unit strapped across in layout/rref.py stops that script's count, which LVS can't see. Each circuit fault reruns one run of its bench.
 
 ## Crossings
 
-The shortest benches of the buffer and the tree (psrr, stability, both start-up ramps, trim, kick) and tc ran once outside CI at the crossings of the specification's ranges, from benches/crossings.toml, on the circuit of the last whole CI run. doc/crossings.rst gives the table with the command of each line. Earlier failing cases were mended and kept in signoff/okeref.toml, as the corners slow_cold_fast_passives and sf_cold and the rows startup_fast_cold, startup_slow_hot and tc_sf. Two crossings fail and stay open on signoff/pending. At sf, 85 C and 3.6 V the operating point from nothing fails at reltol 1e-6, so psrr, stability and trim give no figure there, and at sf, -40 C and 3.6 V the 1 ms ramp stops at the loop's snap, which a finer step passes at about 6 core-minutes more of CI.
+The shortest benches of the buffer and the tree (psrr, stability, both start-up ramps, trim, kick) and tc ran once outside CI at the crossings of the specification's ranges, from benches/crossings.toml, on the circuit of the last whole CI run. doc/crossings.rst gives the table with the command of each line. Earlier failing cases were mended and kept in signoff/okeref.toml, as the corners slow_cold_fast_passives and sf_cold and the rows startup_fast_cold, startup_slow_hot, startup_sf_cold_high and tc_sf. psrr_250k holds at every crossing that solves, least at ss, 85 C and 3.0 V with wcs passives (40.04 dB). One crossing fails and stays open on signoff/pending. At sf, 85 C and 3.6 V the operating point from nothing of the psrr and stability decks fails at reltol 1e-6, so they give no figure there, while the trim bench, the temperature sweep and both ramps solve. The 1 ms ramp at sf, -40 C and 3.6 V, open before, passes with the detector out of saturation.
 
 ## Model
 
@@ -185,7 +195,7 @@ Exits 3 and 4 each print one line on standard error. Python keeps 1 for a crash 
 
 ## Set-up
 
-The project needs ngspice 45, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk) with its KLayout PCells, KLayout, Magic and Netgen, Python 3 with pytest and the klayout module, GNU make, and `signoff`, the project's sign-off tool, which is required. It runs every bench at the corners, draws the mismatch samples, runs DRC, LVS and extraction on the drawn cells and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. In the last whole run all four configurations ended in SIGNOFF PASS. signoff/pending holds no failing row, only the parts not built yet (standby, the 0.6 V output, the layout of the other blocks) and the two open crossings, and CI prints it.
+The project needs ngspice 45, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk) with its KLayout PCells, KLayout, Magic and Netgen, Python 3 with pytest and the klayout module, GNU make, and `signoff`, the project's sign-off tool, which is required. It runs every bench at the corners, draws the mismatch samples, runs DRC, LVS and extraction on the drawn cells and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. In the last whole run all four configurations ended in SIGNOFF PASS. signoff/pending holds no failing row of signoff, only the parts not built yet (standby, the 0.6 V output, the layout of the other blocks), the open crossing and CI's cost above its budget, and CI prints it.
 
 ```
 make            # the drawn cells, their extracted netlists, then the trimmed level at tt with nominal devices
@@ -196,21 +206,15 @@ make plots      # doc/plot_*.png from the run folders of the last signoff run of
 make test       # layout, extraction, pytest, then signoff run on every configuration in signoff/
 ```
 
-`.ci/run` installs what the tests use (matplotlib too, for the plots), runs `make` once as a new user would, calls `make test`, and prints its wall time and the processor time of everything it ran, the package installs included. Its last whole run on a clean clone took 22.0 minutes on 8 cores and 127.3 core-minutes, so a 2-core machine needs about 65 minutes. `make` alone took about 25 s on an idle machine, 12 s for the layouts and their extraction and 11 s for the level. The benches of signoff/okeref.toml took, in minutes of run time summed over their runs, from the times of each run folder's files.
+`.ci/run` installs what the tests use (matplotlib too, for the plots), runs `make` once as a new user would, calls `make test`, and prints its wall time and the processor time of everything it ran, the package installs included, with the host's processor and core count. `make` alone took about 25 s on an idle machine, 12 s for the layouts and their extraction and 11 s for the level.
 
-| Bench | Runs | Minutes |
-|---|---|---|
-| tc | 95 | 25.7 |
-| trim | 5 of 64 codes | 21.2 |
-| level | 95 | 15.0 |
-| model | 5 | 14.2 |
-| start-up | 13 | 7.8 |
-| kick | 10 | 7.3 |
-| stability | 15 | 5.8 |
-| psrr | 5 | 1.1 |
-| noise | 5 | 1.1 |
+CI's cost is counted in yardsticks, its core-seconds divided by the CPU seconds of a fixed SG13G2 workload (the yardstick, the least of three runs of a deck of inverters, an npn13G2 mirror and an rppd string) on the same host, idle, because hosts differ in speed by more than two to one. The last whole run on a clean clone took COSTLINE The yardstick read 3.91 s on that host when idle (4.24 s once with a simulation just ended), so the run cost YARDSTICKS yardsticks. The plan asks for at most 700 before standby and the 0.6 V output and 1000 with them, and this run misses both, so signoff/pending lists it. The last whole run before these changes, on a host of the same kind, took 22.0 minutes and 127.3 core-minutes, with no yardstick read. The benches of signoff/okeref.toml took, in core-minutes of run time summed over their runs from the times of each run folder's files, and in yardsticks at 3.91 s:
 
-The two planted circuit faults took 400 s of wall time side by side, rerunning the stability bench and the model bench at every corner, and the three analog configurations about 2 minutes together, their DRC about 7 s a cell. The level, tc, trim and model decks and the start-up and kick transients solve with KLU. The temperature sweeps of the tc and model benches start at 85 C, where a first point is about twice as fast to solve as at -40 C, which saved about 28 core-minutes against a run that swept up from -40 C.
+BENCHTABLE
+
+Two benches hold most of it. The level and tc rows draw 30 samples at three corners, 190 runs, and each run solves two operating points of the whole reference from nothing, about 1300 Newton iterations of gmin stepping each, because a DC analysis in ngspice always starts from nothing and a code change can't be solved from the previous code (doc/failures.rst). Ways to make that point cheaper were tried and are recorded in doc/failures.rst (ngspice's stepping settings, nodesets, ties of vlog and the mirror's gate line released at a second point, and a transient operating point), and none held at every corner. The runs also share the host. With 16 samples of the level bench at tt, eight at a time took 167 core-seconds and two at a time 136. The changes that brought the cost down are these. The trim bench steps its codes by continuation with a hold on vlog between codes and took 23 s at tt against 305 s before, with every figure the same to 0.1 uV, although slow_cold_fast_passives, where the continuation still fails at every code, still takes about 150 s. Each circuit fault reruns one run instead of five model benches or fifteen stability sweeps. The tc bench takes its code from its reading at code 32 without solving the verify again, which is the level bench's figure. The AC and transient decks read I_op from their own analysis's operating point instead of an extra one, and the AC decks solve with KLU. The 1 ms ramp now solves at reltol 1e-5, which costs about half again as much a run as 1e-4 did (67 against 46 s for the ramp at slow_cold_fast_passives in a copy of the deck), to pass the loop's snap at every corner (doc/failures.rst).
+
+The two planted circuit faults took 116 s of run time, one stability run at tt into 50 pF and one model bench at tt, and the three analog configurations about 1.5 minutes together, their DRC about 6 s a cell. The level, tc, trim and model decks, the psrr, stability, start-up and kick decks solve with KLU, and the noise deck without it, since KLU breaks .noise. The temperature sweeps of the tc and model benches start at 85 C, where a first point is about twice as fast to solve as at -40 C.
 
 ## Documents
 

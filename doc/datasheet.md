@@ -31,28 +31,30 @@ Typical is tt with nominal devices at 27 C and 3.3 V unless a condition says oth
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
 | output after trim | 27 C, 3.3 V, every sample | 0.99931 | 0.99967 | 1.0007 | V | level, rows function_tt, function, level |
-| output before trim, sigma | code 32, 27 C, 3.3 V, 30 samples a corner | 6.58 | 6.60 | 6.63 | mV | level, row level_untrimmed_sigma |
-| temperature coefficient | box method, -40 to 85 C after trim, every sample | 3.1 | | 58.7 | ppm/C | tc, row tc |
+| output before trim, sigma | code 32, 27 C, 3.3 V, 30 samples a corner | 7.08 | 7.11 | 7.14 | mV | level, row level_untrimmed_sigma |
+| temperature coefficient | box method, -40 to 85 C after trim, every sample | 3.2 | | 59.8 | ppm/C | tc, row tc |
 | temperature coefficient | nominal devices | 4.7 | 4.7 | 16.8 | ppm/C | tc, rows tc_nominal, tc_sf |
 | output noise | 10 Hz to 100 kHz into 20 pF, code 32 | 29.0 | 33.6 | 37.3 | uVrms | noise, row noise |
-| supply rejection | 1 kHz | 83.1 | 84.7 | 85.4 | dB | psrr, row psrr |
-| supply rejection | 10 kHz | 63.9 | 65.6 | 66.1 | dB | psrr, row psrr_10k |
+| supply rejection | 1 kHz | 83.1 | 84.8 | 85.5 | dB | psrr, row psrr |
+| supply rejection | 10 kHz | 63.8 | 65.6 | 66.1 | dB | psrr, row psrr_10k |
 | supply rejection | 100 kHz | 52.8 | 53.9 | 53.9 | dB | psrr, row psrr_100k |
+| supply rejection | 250 kHz | 41.5 | 45.1 | 46.8 | dB | psrr, row psrr_250k |
 | buffer phase margin | 5, 20 and 50 pF | 65.7 | 79.3 at 20 pF | 86.4 | deg | stability, row phase_margin |
 | settling after a sampling kick | 2 pF connected once every 5 us, 20 and 50 pF, 2 us after each connection | | 0.00005 | 0.00015 | % | kick, row kick_settle |
 | dip at a sampling kick | 2 pF into 20 pF | 76.6 | 77.8 | 77.9 | mV | kick, figure dip_mv |
 | dip at a sampling kick | 2 pF into 50 pF | 35.3 | 35.6 | 35.6 | mV | kick, figure dip_mv |
-| settling after power-up | 50 us after a 10 us or 1 ms ramp from 0 V | | 0.003 | 0.020 | % of final | startup, row startup |
-| overshoot at power-up | during and after either ramp | | | 0.058 | % of final | startup, row startup_peak |
-| supply current | after start-up, tt only | | 210.5 | | uA | startup, row supply_current |
-| supply current | 27 C, 3.3 V, each corner's process | 194.4 | 210.5 | 230.0 | uA | model, figure idd |
+| settling after power-up | 50 us after a 10 us or 1 ms ramp from 0 V | | 0.003 | 0.019 | % of final | startup, row startup |
+| supply at which I_op passes half its final value | 1 ms ramp from 0 V | 1.49 | 1.66 | 1.86 | V | startup, row startup_supply_half_iop |
+| overshoot at power-up | during and after either ramp | | | 0.059 | % of final | startup, row startup_peak |
+| supply current | after start-up, tt only | | 216.4 | | uA | startup, row supply_current |
+| supply current | 27 C, 3.3 V, each corner's process | 199.9 | 216.4 | 236.5 | uA | model, figure idd |
 | trim step | adjacent codes | 1.449 | 1.455 | 1.462 | mV | trim, row trim_step |
 | trim reach below the ladder centre | code 0 | 45.64 | 45.83 | 46.06 | mV | trim, row trim_down |
 | trim reach above the ladder centre | code 63 | 45.64 | 45.83 | 46.07 | mV | trim, row trim_up |
 | output impedance | 1 kHz, code 32, each corner's temperature and supply | 1.18 | 1.78 | 1.96 | Ohm | model, figure zout_transistors_1k_ohm |
 | output impedance | 100 kHz, code 32, each corner's temperature and supply | 111.0 | 166.0 | 166.0 | Ohm | model, figure zout_transistors_100k_ohm |
 
-The supply rejection rows take vout against a 1 V ripple on avdd. The buffer input carries -85.5, -66.8 and -57.2 dB of it at 1, 10 and 100 kHz at worst (psrr bench, figures inp_1k_db, inp_10k_db and inp_100k_db), and the curve below shows both. Every figure above is from the transistors. The next ones are from the Verilog-A model, fitted at each corner by the model bench and compared with the whole circuit there.
+The supply rejection rows take vout against a 1 V ripple on avdd. The buffer input carries -85.7, -66.8, -57.2 and -56.5 dB of it at 1, 10, 100 and 250 kHz at worst (psrr bench, figures inp_1k_db, inp_10k_db, inp_100k_db and inp_250k_db), and the curve below shows both. Every figure above is from the transistors. The next ones are from the Verilog-A model, fitted at each corner by the model bench and compared with the whole circuit there.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -102,7 +104,7 @@ The three drawn cells are measured from signoff's LVS figure in the same run. Th
 | okeref_rref | 6,549 | drawn, lvs figure |
 | okeref_mirror | 9,702 | estimate |
 | okeref_bias | 35 | estimate |
-| okeref_startup | 831 | estimate |
+| okeref_startup | 930 | estimate |
 | okeref_tree | 8,528 | estimate |
 | okeref_filter | 30,000 | estimate |
 | okeref_buffer | 44,086 | estimate |
