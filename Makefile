@@ -57,8 +57,12 @@ test: layout extracted pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Half the host's cores, at least two. Eight runs side by side on an 8-core host took about a fifth
+# more processor time each than two did, and CI's cost is counted in processor time.
+JOBS ?= $(shell cores=$$(nproc); jobs=$$((cores / 2)); [ $$jobs -ge 2 ] || jobs=2; echo $$jobs)
+
 signoff: pending layout extracted
-	@status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || status=1; done; exit $$status
+	@status=0; for config in $(CONFIGS); do echo "== signoff run -j $(JOBS) $$config"; signoff run -j $(JOBS) $$config || status=1; done; exit $$status
 
 pending:
 	@test -f signoff/pending || { echo "signoff/pending is missing"; exit 1; }
