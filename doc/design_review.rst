@@ -160,7 +160,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
    * - 30
      - CI's cost depended on the host. The clean clone that took 127.3 core-minutes on one host took 291.8 on an Intel Xeon at 2.00 GHz, about 1550 yardsticks, and two cores of that host would have needed about 150 minutes against CI's 120. The trim bench alone took 11.6 minutes a corner there.
      - serious
-     - The trim bench steps its codes by continuation with a hold on vlog between codes, the tc bench trims from its reading at code 32 without solving the verify again, the AC and transient decks read I_op from their own analysis's operating point, the AC decks solve with KLU, and both circuit faults aim at rows of one corner. .ci/run prints the host's processor and cores beside its core-seconds.
+     - The trim bench steps its codes by continuation with a hold on vlog between codes, the tc bench trims from its reading at code 32 without solving the verify again, the AC and transient decks read I_op from their own analysis's operating point, the AC decks solve with KLU, and both circuit faults aim at rows of one corner. signoff runs on half the host's cores, at least two, and .ci/run prints the host's processor and cores beside its core-seconds. The whole run still costs about 1230 yardsticks against the 700 asked, and signoff/pending lists it.
      - the cost table of the last whole clean-clone run in the README, in core-minutes and yardsticks, with the yardstick's figure and the host
    * - 31
      - The vlog rail fault was caught only by model_agreement, so it reran the model bench at five corners, and the Miller capacitor fault reran fifteen stability sweeps.

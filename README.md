@@ -38,11 +38,11 @@ The kick bench stands for the column ADCs' sampling. A 2 pF capacitor, emptied t
 
 ## Start-up detector
 
-The start-up injects into the mirror's input until a copy of I_op, the sense current, passes V_BE/R_th, and then lets go with no latch. The sense current reaches R_th and two diode-connected npn13G2 through an NMOS diode, so the diodes take the current above V_BE/R_th and no base is driven by a current. The detector npn13G2 copies half of that excess under an NMOS cascode whose gate sits on sense, one V_GS above the detector's base, so its collector stays at or above its base and the detector never saturates. A PMOS and an NMOS mirror turn its current into a pull-down on start, the injector's gate, able to sink about 50 uA, so the release rests on that sink alone and not on the pull-up's current or on start's high level. The pull-up is a PMOS with its gate on the detector's base, so its V_SG stays below 3.3 V. In the last whole CI run the detector's collector-base junction stays reversed by 16 to 55 mV while running (row startup_detector_vbc, at most 0.3 V of forward bias), and the loop passes half its current at 1.49 to 1.86 V of supply in the 1 ms ramp (row startup_supply_half_iop, at most 2.2 V). Operating points of the whole circuit put the injector at 12 pA at fast_hot. The cell draws 4 to 6 uA more than the saturated detector did.
+The start-up injects into the mirror's input until a copy of I_op, the sense current, passes V_BE/R_th, and then lets go with no latch. The sense current reaches R_th and two diode-connected npn13G2 through an NMOS diode, so the diodes take the current above V_BE/R_th and no base is driven by a current. The detector npn13G2 copies half of that excess under an NMOS cascode whose gate sits on sense, one V_GS above the detector's base, so its collector stays at or above its base and the detector never saturates. A PMOS and an NMOS mirror turn its current into a pull-down on start, the injector's gate, able to sink about 50 uA, so the release rests on that sink alone and not on the pull-up's current or on start's high level. The pull-up is a PMOS with its gate on the detector's base, so its V_SG stays below 3.3 V. In the last whole CI run the detector's collector-base junction stays reversed by 16 to 55 mV while running (row startup_detector_vbc, at most 0.3 V of forward bias), and the loop passes half its current at 1.49 to 1.86 V of supply in the 1 ms ramp (row startup_supply_half_iop, at most 2.2 V). An operating point of the whole circuit at fast_hot, outside CI, put the injector at 12 pA. The macro draws 5.5 to 6.5 uA more than with the saturated detector (model bench, figure idd, at 27 C and 3.3 V against the run before).
 
 ## Results
 
-Every figure below comes from the last whole run of `.ci/run` on a clean clone (`signoff run` on the four configurations in signoff/, 15.1 minutes on 8 cores), where all four ended in SIGNOFF PASS. okeref_cgen, okeref_comp and okeref_rref are drawn, and every bench of the whole reference simulates their extracted netlists (capacitance only), while the mirror, bias, start-up, tree, filter and buffer stay schematic with estimated wire loads. signoff prints such rows as "met on the schematic", because six blocks have no layout. The level and tc rows draw 30 fixed-seed mismatch samples at each of tt, slow_cold and fast_hot, and every other row runs at those three corners and at two corners of the project's own, slow_cold_fast_passives (ss transistors with bcs passives, -40 C, 3.0 V) and sf_cold (sf transistors, -40 C, 3.0 V). The model rows compare the fitted Verilog-A model with the whole transistor circuit at each corner.
+Every figure below comes from the last whole run of `.ci/run` on a clean clone (`signoff run` on the four configurations in signoff/, 22.1 minutes on 8 cores with signoff on four of them), where all four ended in SIGNOFF PASS. okeref_cgen, okeref_comp and okeref_rref are drawn, and every bench of the whole reference simulates their extracted netlists (capacitance only), while the mirror, bias, start-up, tree, filter and buffer stay schematic with estimated wire loads. signoff prints such rows as "met on the schematic", because six blocks have no layout. The level and tc rows draw 30 fixed-seed mismatch samples at each of tt, slow_cold and fast_hot, and every other row runs at those three corners and at two corners of the project's own, slow_cold_fast_passives (ss transistors with bcs passives, -40 C, 3.0 V) and sf_cold (sf transistors, -40 C, 3.0 V). The model rows compare the fitted Verilog-A model with the whole transistor circuit at each corner.
 
 | Row | Limit | Worst | Where | Range over corners and samples |
 |---|---|---|---|---|
@@ -74,7 +74,7 @@ The project's own rows add these.
 | tc_sf, box method at sf transistors and 3.0 V, nominal devices | at most 100 ppm/C | 4.7 ppm/C | sf_cold | |
 | startup_slow_hot, 1 ms ramp at ss, 85 C, 3.0 V, wcs | within 1% after 50 us | 0.0003% | slow_cold at 85 C | |
 | startup_fast_cold, 1 ms ramp at ff, -40 C, 3.6 V, bcs | within 1% after 50 us | 0.00002% | fast_hot at -40 C | |
-| startup_sf_cold_high, 1 ms ramp at sf, -40 C, 3.6 V | within 1% after 50 us | SFHIGH | sf_cold at 3.6 V | |
+| startup_sf_cold_high, 1 ms ramp at sf, -40 C, 3.6 V | within 1% after 50 us | 0.00008% | sf_cold at 3.6 V | |
 | startup_detector_vbc, the detector's forward V_BC while running, both ramps | at most 0.3 V | -0.016 V | fast_hot | -0.055 to -0.016 V |
 | startup_supply_half_iop, supply at half I_op in the 1 ms ramp | at most 2.2 V | 1.86 V | slow_cold_fast_passives | 1.49 to 1.86 V |
 | model_agreement_tt, the model's comparison at the typical corner | at most 1 mV | 0.017 mV | tt | |
@@ -208,13 +208,24 @@ make test       # layout, extraction, pytest, then signoff run on every configur
 
 `.ci/run` installs what the tests use (matplotlib too, for the plots), runs `make` once as a new user would, calls `make test`, and prints its wall time and the processor time of everything it ran, the package installs included, with the host's processor and core count. `make` alone took about 25 s on an idle machine, 12 s for the layouts and their extraction and 11 s for the level.
 
-CI's cost is counted in yardsticks, its core-seconds divided by the CPU seconds of a fixed SG13G2 workload (the yardstick, the least of three runs of a deck of inverters, an npn13G2 mirror and an rppd string) on the same host, idle, because hosts differ in speed by more than two to one. The last whole run on a clean clone took COSTLINE The yardstick read 3.91 s on that host when idle (4.24 s once with a simulation just ended), so the run cost YARDSTICKS yardsticks. The plan asks for at most 700 before standby and the 0.6 V output and 1000 with them, and this run misses both, so signoff/pending lists it. The last whole run before these changes, on a host of the same kind, took 22.0 minutes and 127.3 core-minutes, with no yardstick read. The benches of signoff/okeref.toml took, in core-minutes of run time summed over their runs from the times of each run folder's files, and in yardsticks at 3.91 s:
+CI's cost is counted in yardsticks, its core-seconds divided by the CPU seconds of a fixed SG13G2 workload (the yardstick, the least of three runs of a deck of inverters, an npn13G2 mirror and an rppd string) on the same host, idle, because hosts differ in speed by more than two to one. The last whole run on a clean clone took 22.1 minutes on an 8-core AMD EPYC host and 80.3 core-minutes (4819 core-seconds) by its own line, with signoff on four cores at a time. The yardstick read 3.91 to 4.41 s on that host when idle, and the least is taken, so the run cost about 1230 yardsticks. The same circuit with signoff on all eight cores took 14.8 minutes and 93.2 core-minutes (5593 core-seconds, about 1430 yardsticks). The plan asks for at most 700 before standby and the 0.6 V output and 1000 with them, and this run misses both, so signoff/pending lists it. The last whole run before these changes, on a host of the same kind, took 22.0 minutes and 127.3 core-minutes, with no yardstick read. The benches of signoff/okeref.toml took, in core-minutes of run time summed over their runs from the times of each run folder's files, and in yardsticks at 3.91 s:
 
-BENCHTABLE
+| Bench | Runs | Core-minutes | Yardsticks |
+|---|---|---|---|
+| tc | 95 | 20.2 | 311 |
+| model | 5 | 14.2 | 218 |
+| level | 95 | 12.5 | 192 |
+| start-up | 14 | 10.3 | 159 |
+| kick | 10 | 7.3 | 111 |
+| trim | 5, of 64 codes each | 4.1 | 63 |
+| stability | 15 | 2.4 | 37 |
+| noise | 5 | 1.1 | 18 |
+| psrr | 5 | 0.4 | 6 |
+| the two circuit faults | 2 | 1.7 | 27 |
 
-Two benches hold most of it. The level and tc rows draw 30 samples at three corners, 190 runs, and each run solves two operating points of the whole reference from nothing, about 1300 Newton iterations of gmin stepping each, because a DC analysis in ngspice always starts from nothing and a code change can't be solved from the previous code (doc/failures.rst). Ways to make that point cheaper were tried and are recorded in doc/failures.rst (ngspice's stepping settings, nodesets, ties of vlog and the mirror's gate line released at a second point, and a transient operating point), and none held at every corner. The runs also share the host. With 16 samples of the level bench at tt, eight at a time took 167 core-seconds and two at a time 136. The changes that brought the cost down are these. The trim bench steps its codes by continuation with a hold on vlog between codes and took 23 s at tt against 305 s before, with every figure the same to 0.1 uV, although slow_cold_fast_passives, where the continuation still fails at every code, still takes about 150 s. Each circuit fault reruns one run instead of five model benches or fifteen stability sweeps. The tc bench takes its code from its reading at code 32 without solving the verify again, which is the level bench's figure. The AC and transient decks read I_op from their own analysis's operating point instead of an extra one, and the AC decks solve with KLU. The 1 ms ramp now solves at reltol 1e-5, which costs about half again as much a run as 1e-4 did (67 against 46 s for the ramp at slow_cold_fast_passives in a copy of the deck), to pass the loop's snap at every corner (doc/failures.rst).
+The level and tc benches hold 44% of it. Their rows draw 30 samples at three corners, 190 runs, and each run solves two operating points of the whole reference from nothing, about 1300 Newton iterations of gmin stepping each, because a DC analysis in ngspice always starts from nothing and a code change can't be solved from the previous code (doc/failures.rst). Ways to make that point cheaper were tried and are recorded in doc/failures.rst (ngspice's stepping settings, nodesets, ties of vlog and the mirror's gate line released at a second point, and a transient operating point), and none held at every corner. The runs also share the host. With 16 samples of the level bench at tt, eight at a time took 167 core-seconds, four at a time 146 and two at a time 136, so signoff now runs on half the host's cores, at least two (Makefile). The changes that brought the cost down are these. The trim bench steps its codes by continuation with a hold on vlog between codes and took 23 s at tt against 305 s before, with every figure the same to 0.1 uV, although slow_cold_fast_passives, where the continuation still fails at every code, still takes about 180 s. Each circuit fault reruns one run instead of five model benches or fifteen stability sweeps. The tc bench takes its code from its reading at code 32 without solving the verify again, which is the level bench's figure. The AC and transient decks read I_op from their own analysis's operating point instead of an extra one, and the AC decks solve with KLU. The 1 ms ramp now solves at reltol 1e-5, which costs about half again as much a run as 1e-4 did (67 against 46 s for the ramp at slow_cold_fast_passives in a copy of the deck), to pass the loop's snap at every corner (doc/failures.rst).
 
-The two planted circuit faults took 116 s of run time, one stability run at tt into 50 pF and one model bench at tt, and the three analog configurations about 1.5 minutes together, their DRC about 6 s a cell. The level, tc, trim and model decks, the psrr, stability, start-up and kick decks solve with KLU, and the noise deck without it, since KLU breaks .noise. The temperature sweeps of the tc and model benches start at 85 C, where a first point is about twice as fast to solve as at -40 C.
+The two planted circuit faults took 1.7 core-minutes, one stability run at tt into 50 pF and one model bench at tt, and the three analog configurations about 1.5 minutes together, their DRC about 5 s a cell. The level, tc, trim and model decks, the psrr, stability, start-up and kick decks solve with KLU, and the noise deck without it, since KLU breaks .noise. The temperature sweeps of the tc and model benches start at 85 C, where a first point is about twice as fast to solve as at -40 C.
 
 ## Documents
 
