@@ -174,7 +174,7 @@ Trim codes solved from nothing at every code
 
 The trim bench's DC sweep of the code fell back on gmin stepping from nothing at each of the 64 codes, about 1300 Newton iterations and 4 s a code, 305 s at tt. The cause is the level inputs on the current-fed vlog rail. A code step moves a trim pin by the whole supply, and Newton's first iterates after it pull vlog far from its level, since only the mirror unit's 10 uA and the strips hold it. The tree alone with vlog from an ideal source stepped through all 64 codes by continuation (1646 iterations in all), and with vlog from a 10 uA source it fell back at 60 of them. A limit of 400 iterations a point (itl2), the pins driven through 100 Ohm or 1 MOhm, the keepers left out, and a code ramped in sixteenths between whole codes did not mend it, and the ramp failed outright halfway between two codes, where the level inputs draw more than the rail gives. These runs were scratch decks at tt, extracted core.
 
-The trim deck now ties vlog through 10 Ohm to its own running level, read from an operating point at code 32, at each half code of its sweep, and reads every code at the whole code that follows, where the tie carries no current and adds nothing to the matrix. A tie 7 mV off the running level (2.2 V) failed at every code again, so the deck takes the level from the circuit. At tt the bench took 23 s instead of 305 s and gave every figure the same to 0.1 uV (``signoff sim signoff/okeref.toml trim --corner tt``, extracted core). At slow_cold_fast_passives the continuation still fails at every code, with a singular matrix at an internal node of an R_main unit, and it failed at 4 of 8 codes even with the tie held on throughout, so that corner still solves every code from nothing (66 fallbacks, 150 to 180 s). The five corners gave the figures of the last whole CI run.
+The trim deck now ties vlog through 10 Ohm to its own running level, read from an operating point at code 32, at each half code of its sweep, and reads every code at the whole code that follows, where the tie carries no current and adds nothing to the matrix. A tie 7 mV off the running level (2.2 V) failed at every code again, so the deck takes the level from the circuit. At tt the bench took 23 s alone, where the sweep from nothing had taken 305 s beside five other benches, and it gave every figure the same to 0.1 uV (``signoff sim signoff/okeref.toml trim --corner tt``, extracted core). At slow_cold_fast_passives the continuation still fails at every code, with a singular matrix at an internal node of an R_main unit, and it failed at 4 of 8 codes even with the tie held on throughout, so that corner still solves every code from nothing (66 fallbacks, 150 to 180 s). The five corners gave the figures of the last whole CI run.
 
 Operating points from nothing cost most of CI
 ---------------------------------------------

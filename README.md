@@ -223,7 +223,7 @@ CI's cost is counted in yardsticks, its core-seconds divided by the CPU seconds 
 | psrr | 5 | 0.4 | 6 |
 | the two circuit faults | 2 | 1.7 | 27 |
 
-The level and tc benches hold 44% of it. Their rows draw 30 samples at three corners, 190 runs, and each run solves two operating points of the whole reference from nothing, about 1300 Newton iterations of gmin stepping each, because a DC analysis in ngspice always starts from nothing and a code change can't be solved from the previous code (doc/failures.rst). Ways to make that point cheaper were tried and are recorded in doc/failures.rst (ngspice's stepping settings, nodesets, ties of vlog and the mirror's gate line released at a second point, and a transient operating point), and none held at every corner. The runs also share the host. With 16 samples of the level bench at tt, eight at a time took 167 core-seconds, four at a time 146 and two at a time 136, so signoff now runs on half the host's cores, at least two (Makefile). The changes that brought the cost down are these. The trim bench steps its codes by continuation with a hold on vlog between codes and took 23 s at tt against 305 s before, with every figure the same to 0.1 uV, although slow_cold_fast_passives, where the continuation still fails at every code, still takes about 180 s. Each circuit fault reruns one run instead of five model benches or fifteen stability sweeps. The tc bench takes its code from its reading at code 32 without solving the verify again, which is the level bench's figure. The AC and transient decks read I_op from their own analysis's operating point instead of an extra one, and the AC decks solve with KLU. The 1 ms ramp now solves at reltol 1e-5, which costs about half again as much a run as 1e-4 did (67 against 46 s for the ramp at slow_cold_fast_passives in a copy of the deck), to pass the loop's snap at every corner (doc/failures.rst).
+The level and tc benches hold 44% of it. Their rows draw 30 samples at three corners, 190 runs, and each run solves two operating points of the whole reference from nothing, about 1300 Newton iterations of gmin stepping each, because a DC analysis in ngspice always starts from nothing and a code change can't be solved from the previous code (doc/failures.rst). Ways to make that point cheaper were tried and are recorded in doc/failures.rst (ngspice's stepping settings, nodesets, ties of vlog and the mirror's gate line released at a second point, and a transient operating point), and none held at every corner. The runs also share the host. With 16 samples of the level bench at tt, eight at a time took 167 core-seconds, four at a time 146 and two at a time 136, so signoff now runs on half the host's cores, at least two (Makefile). The changes that brought the cost down are these. The trim bench steps its codes by continuation with a hold on vlog between codes and took 13 to 19 s a corner in that run, against about 4 minutes a corner in the run before, with every figure the same to 0.1 uV, although slow_cold_fast_passives, where the continuation still fails at every code, still takes about 180 s. Each circuit fault reruns one run instead of five model benches or fifteen stability sweeps. The tc bench takes its code from its reading at code 32 without solving the verify again, which is the level bench's figure. The AC and transient decks read I_op from their own analysis's operating point instead of an extra one, and the AC decks solve with KLU. The 1 ms ramp now solves at reltol 1e-5, which costs about half again as much a run as 1e-4 did (67 against 46 s for the ramp at slow_cold_fast_passives in a copy of the deck), to pass the loop's snap at every corner (doc/failures.rst).
 
 The two planted circuit faults took 1.7 core-minutes, one stability run at tt into 50 pF and one model bench at tt, and the three analog configurations about 1.5 minutes together, their DRC about 5 s a cell. The level, tc, trim and model decks, the psrr, stability, start-up and kick decks solve with KLU, and the noise deck without it, since KLU breaks .noise. The temperature sweeps of the tc and model benches start at 85 C, where a first point is about twice as fast to solve as at -40 C.
 
