@@ -49,6 +49,7 @@ else
   end
 
   * every code lands on its own tap, within a quarter step
+  * a point that is not its own whole code counts as a wrong tap too
   let quarter_step = (v(xdut.tap63)[1] - v(xdut.tap0)[1])/(4*63)
   let wrong_taps = misread
   let index = 0

@@ -19,7 +19,7 @@ xrelease start drive avss avss sg13_hv_nmos w=10u l=1u ; twenty times xdrive, ab
 * injector
 * The release does not rest on start's high level or on the pull-up's current, only on xrelease sinking far more than
 * any pull-up gives, so a resistor pull-up through a cut on awake serves as well as this PMOS.
-xpullup start base avdd avdd sg13_hv_pmos w=0.5u l=10u ; about 2 uA, starts the loop by 1.8 V of supply in the cold, gate on base so V_SG stays below 3.3 V
+xpullup start base avdd avdd sg13_hv_pmos w=0.5u l=10u ; about 2 uA, brings I_op to half by 1.9 V of supply in a 1 ms ramp, gate on base so V_SG stays below 3.3 V
 xdiode start start avss avss sg13_hv_nmos w=1u l=4u ; holds start under 1 V
 xinjector inj start avss avss sg13_hv_nmos w=10u l=4u ; ten times the pull-up current into the mirror input
 xwire_start start avss cparasitic c=5f
