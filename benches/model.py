@@ -39,6 +39,19 @@ NMOS_VTH_SIGMA_V_UM = 7.0e-3
 NOISE_SWEEP = "dec 20 10 100k"
 IMPEDANCE_FREQUENCIES = (1e3, 1e5)
 
+# standby sequence with 20 ns edges, and the idle current read over 1 us late in standby
+STANDBY_ENTRY = 5e-6
+STANDBY_WAKE = 95e-6
+STANDBY_FINISH = 140e-6
+STANDBY_EDGE = 20e-9
+STANDBY_READING = (93e-6, 94e-6)
+# the current is a line through its values at these supplies, compared with the transistors at 3.3 V
+STANDBY_SUPPLIES = (3.0, 3.6)
+STANDBY_COMPARISON = 3.3
+PIN_RESISTANCE = 10e3
+PINS = ["stby", *(f"trim{bit}" for bit in range(6))]
+DRIVES = ["stby_drive", *(f"drive{bit}" for bit in range(6))]
+
 
 STARTED = time.monotonic()
 
@@ -171,10 +184,10 @@ def core_deck():
     lines = [
         ".option klu",
         "vavdd avdd 0 {vdd}",
-        "xmirror avdd 0 iop k tap63 fb vcn bufbias sense vlog okeref_mirror",
+        "xmirror avdd 0 iop k tap63 fb vcn bufbias sense vlog 0 0 okeref_mirror",
         "xcgen k iop vcn 0 okeref_cgen",
-        "xbias vcn 0 okeref_bias",
-        "xstartup avdd 0 sense iop okeref_startup",
+        "xbias vcn 0 0 okeref_bias",
+        "xstartup avdd 0 sense iop 0 vlog vlog running okeref_startup",
         f"xrref {' '.join(TAPS)} bot 0 okeref_rref",
         "xcomp bot fb vout 0 okeref_comp",
         # the buffer's output, its bias diode and the tree's vlog rail, held where they sit in the whole circuit
@@ -250,12 +263,15 @@ def buffer_deck(inp, iop):
     lines = [
         ".option klu",
         "vavdd avdd 0 {vdd}",
-        "xbuffer inp fb vout bufbias avdd 0 okeref_buffer",
+        "xbuffer inp fb vout bufbias 0 vlog vlog vlog avdd 0 okeref_buffer",
+        "vvlog vlog 0 2.2",
         "xcomp bot fb vout 0 okeref_comp",
         # the mirror's copies of I_op as the core gives it, two units into fb and bot and one into the bias
         f"bfb avdd fb i={against_temperature(iop, 1e-6)}",
         f"bbot avdd bot i={against_temperature(iop, 1e-6)}",
-        f"bbias avdd bufbias i={against_temperature(iop, 0.5e-6)}",
+        # An ideal source let gmin stepping drive bufbias far above the supply, where the operating point
+        # failed, so the bias unit stops at avdd like the mirror's PMOS.
+        f"bbias avdd bufbias i=({against_temperature(iop, 0.5e-6)})*tanh((v(avdd)-v(bufbias))/0.1)",
         # the tap that the tree passes, as the core gives it against temperature
         f"binp inp 0 v={against_temperature(inp)}",
         "iout 0 vout dc 0 ac 1",
@@ -379,6 +395,99 @@ def read_columns(path, names):
     return [np.array([number(name, row[index]) for row in rows[1:]]) for index, name in enumerate(names)]
 
 
+# standby
+def standby_drive():
+    """stby at avdd levels through 10 kOhm, low in DC and for the transient's start, high from entry to wake."""
+    entry, wake = STANDBY_ENTRY, STANDBY_WAKE
+    edges = f"0 0 {entry!r} 0 {entry + STANDBY_EDGE!r} 1 {wake!r} 1 {wake + STANDBY_EDGE!r} 0"
+    return [
+        f"vstandby standby 0 dc 0 pwl({edges})",
+        "bstby stby_drive 0 v=v(avdd)*v(standby)",
+        f"rstby stby_drive stby {PIN_RESISTANCE:g}",
+    ]
+
+
+def standby_vectors():
+    return ["v(vout)", "i(vavdd)", *(f"v({node})" for node in PINS + DRIVES)]
+
+
+def idle_current(columns):
+    """Current from avdd and from every pin's driver, the standby bench's reading."""
+    vectors = standby_vectors()
+    current = -columns[vectors.index("i(vavdd)")]
+    for pin, drive in zip(PINS, DRIVES):
+        current = current + (columns[vectors.index(f"v({drive})")] - columns[vectors.index(f"v({pin})")]) / PIN_RESISTANCE
+    return current
+
+
+def transient(spice, finish, vectors, name):
+    """A transient from the running state with its step capped at 0.5 us, as columns from time on."""
+    table = spice.deck.with_name(name)
+    table.unlink(missing_ok=True)
+    spice.solve(f"tran 50n {finish!r} 0 0.5u", f"wrdata {table.name} {' '.join(vectors)}")
+    time_points, *columns = read_columns(table, ["time", *vectors])
+    if time_points[-1] < finish * (1 - 1e-9):
+        raise SimulationError(f"{name} ends at {time_points[-1]:.4g} s, before {finish:.4g} s")
+    return time_points, columns
+
+
+def standby_deck(supply):
+    lines = [
+        ".option klu reltol=1e-4",
+        f".include {ROOT / 'cells' / 'okeref.spice'}",
+        ".param code=32 cload=20p",
+        f".include {ROOT / 'benches' / 'pins.inc'}",
+        f"vavdd avdd 0 {supply!r}",
+        *standby_drive(),
+        "xdut avdd 0 trim0 trim1 trim2 trim3 trim4 trim5 stby vout okeref",
+        "cload vout 0 {cload}",
+        # breakpoints every 50 ns for 10 us after the wake, the step that passes the loop's snap
+        f"vsnap snap 0 pulse(0 1 {STANDBY_WAKE!r} 50n 50n 0 100n 100)",
+        "rsnap snap 0 1k",
+    ]
+    title = f"Okeref whole circuit into standby and back at {supply:g} V"
+    return write_deck(f"standby_{supply:g}v", title, lines, (*standby_vectors(), *IOP), whole=False)
+
+
+def standby_runs():
+    """Idle current at each supply, and the fall and rise of vout at the corner's supply.
+
+    The standby state involves every block, so these runs are of the whole circuit. Only the run at the
+    corner's supply goes on through the wake, and the others stop at it. Each supply has a process of its
+    own, because a second transient in one ngspice session stopped at the wake with too small a step.
+    """
+    vdd = float(environment("SIGNOFF_VDD"))
+    currents, times = {}, None
+    vectors = [*standby_vectors(), *IOP]
+    for supply in sorted({*STANDBY_SUPPLIES, STANDBY_COMPARISON, vdd}):
+        full = math.isclose(supply, vdd)
+        stage(f"whole circuit into standby at {supply:g} V" + (" and back" if full else ""))
+        with Ngspice(standby_deck(supply)) as spice:
+            finish = STANDBY_FINISH if full else STANDBY_WAKE
+            time_points, columns = transient(spice, finish, vectors, f"standby_{supply:g}v.txt")
+        iop = (columns[vectors.index(IOP[0])] + columns[vectors.index(IOP[1])]) * 1e6
+        check_iop([iop[0], np.interp(STANDBY_ENTRY, time_points, iop)], f" before standby at {supply:g} V")
+        currents[supply] = modelfit.average(time_points, idle_current(columns), *STANDBY_READING)
+        if currents[supply] <= 0:
+            raise SimulationError(f"the idle current at {supply:g} V is {currents[supply] * 1e6:.4g} uA, not above zero")
+        if full:
+            check_iop([iop[-1]], f" after the wake at {supply:g} V")
+            times = standby_times(time_points, columns[vectors.index("v(vout)")])
+    return currents, times
+
+
+def standby_times(time_points, vout):
+    """tau_fall and tau_rise: from each stby edge's middle to vout at 1/e and at 1 - 1/e of its running value."""
+    running = float(np.interp(STANDBY_ENTRY, time_points, vout))
+    if running <= 0:
+        raise FitError(f"vout runs at {running:.4g} V before standby")
+    entry = STANDBY_ENTRY + STANDBY_EDGE / 2
+    wake = STANDBY_WAKE + STANDBY_EDGE / 2
+    fall = modelfit.crossing(time_points, vout, running / math.e, entry, rising=False) - entry
+    rise = modelfit.crossing(time_points, vout, running * (1 - 1 / math.e), wake, rising=True) - wake
+    return fall, rise
+
+
 # model
 def parameters(sweep, taps, buffer_temperature, buffer_offset, buffer_supply, impedance, noise):
     at_trim = np.isclose(sweep["avdd"], TRIM_SUPPLY)
@@ -430,7 +539,8 @@ def model_deck(card):
         f".include {ROOT / 'benches' / 'pins.inc'}",
         f".param code=32 supply={TRIM_SUPPLY}",
         "vavdd avdd 0 dc {supply} ac 1",
-        "n1 avdd 0 trim0 trim1 trim2 trim3 trim4 trim5 vout okeref_fit",
+        *standby_drive(),
+        "n1 avdd 0 trim0 trim1 trim2 trim3 trim4 trim5 stby vout okeref_fit",
         "cload vout 0 20p",
         "iout 0 vout dc 0 ac 0",
         ".end",
@@ -463,6 +573,15 @@ def model_runs(card, osdi, codes, effects, vn):
         spice.send(f"alter vavdd dc={TRIM_SUPPLY}")
         figures = yield_samples(spice, effects, vn)
     return sweeps, (frequencies, density), impedance, figures
+
+
+def model_standby(card, osdi):
+    """The model's idle current in standby at the comparison's supply."""
+    with Ngspice(model_deck(card), osdi=osdi) as spice:
+        stage("model into standby and back")
+        spice.send(f"alter vavdd dc={STANDBY_COMPARISON!r}")
+        time_points, columns = transient(spice, STANDBY_FINISH, standby_vectors(), "model_standby.txt")
+        return modelfit.average(time_points, idle_current(columns), *STANDBY_READING)
 
 
 def yield_samples(spice, effects, vn):
@@ -520,7 +639,30 @@ def largest_difference(whole, model):
     return worst
 
 
+def standby_main():
+    """The bench model_standby: the standby parameters, and the model's idle current against the transistors'.
+
+    It is a bench of its own, so that the vlog rail fault, which also breaks the wake, reruns the model's
+    comparison of the level alone and is caught there.
+    """
+    standby_currents, (tau_fall, tau_rise) = standby_runs()
+    i_standby, s_standby = modelfit.supply_line(STANDBY_SUPPLIES, [standby_currents[supply] for supply in STANDBY_SUPPLIES])
+    card, osdi = write_model(dict(i_standby=i_standby, s_standby=s_standby, tau_fall=tau_fall, tau_rise=tau_rise))
+    model = model_standby(card, osdi)
+    transistor_standby = standby_currents[STANDBY_COMPARISON]
+    print(f"standby_ua = {i_standby * 1e6:.4f}")
+    print(f"standby_model_ua = {model * 1e6:.4f}")
+    print(f"standby_transistors_ua = {transistor_standby * 1e6:.4f}")
+    print(f"standby_error_pct = {100 * abs(model - transistor_standby) / transistor_standby:.3f}")
+    print(f"tau_fall_us = {tau_fall * 1e6:.4f}")
+    print(f"tau_rise_us = {tau_rise * 1e6:.4f}")
+    print(f"s_standby = {s_standby:.6e}")
+
+
 def main():
+    if sys.argv[1:] == ["standby"]:
+        standby_main()
+        return
     sweep, taps, core_effects = core_runs()
     at_trim = np.isclose(sweep["avdd"], TRIM_SUPPLY)
     inp = modelfit.polynomial(sweep["temperature"][at_trim], sweep["tap32"][at_trim], 2)
@@ -531,10 +673,12 @@ def main():
     vout32, idd, trimmed, whole = whole_dc_runs()
 
     values, residual = parameters(sweep, taps, buffer_temperature, buffer_offset, buffer_supply, impedance, noise)
-    values["idd"] = idd
+    values.update(idd=idd)
     card, osdi = write_model(values)
     effects = {**core_effects, **buffer_effects}
-    model, (model_frequencies, model_density), model_impedance, figures = model_runs(card, osdi, sorted(whole), effects, values["vn_0"])
+    model, (model_frequencies, model_density), model_impedance, figures = model_runs(
+        card, osdi, sorted(whole), effects, values["vn_0"]
+    )
 
     error = largest_difference(whole, model)
     transistor_noise = modelfit.integrated(frequencies, density)

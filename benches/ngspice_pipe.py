@@ -24,6 +24,7 @@ FAILURE = re.compile(r"\berror\b|aborted|interrupted|transient op started|no con
 
 # the last aid that ngspice announces before an operating point converges
 AIDS = (("source", "Starting source stepping"), ("gmin", "gmin stepping"))
+GMIN_FACTOR = 3
 
 
 class SimulationError(RuntimeError):
@@ -79,7 +80,7 @@ class Ngspice:
             text=True,
         )
         self.code = None
-        self.aids = Counter({"direct": 0, "gmin": 0, "source": 0, "cold_start": 0})
+        self.aids = Counter({"direct": 0, "gmin": 0, "source": 0, "cold_start": 0, "retry": 0})
 
         # A failed operating point would fall back on a transient one, which can leave the
         # self-biased loop anywhere. optran with a zero step turns that fallback off.
@@ -140,8 +141,27 @@ class Ngspice:
             self.code = code
 
     def operating_point(self, temperature, *vectors):
-        """Return the printed text of each vector at an operating point, checking its temperature."""
-        lines = self.solve(f"option temp={temperature}", "op", f"print {' '.join(vectors)}")
+        """Return the printed text of each vector at an operating point, checking its temperature.
+
+        Gmin stepping by a factor of 3, the options' setting, failed at one mismatch sample at ss, -40 C, where
+        ngspice's default of 10 failed too and 2 passed, so a failed point is solved once more at each of 10
+        and 2, counted by aid_retry, and the options' factor is set back.
+        """
+        analysis = (f"option temp={temperature}", "op", f"print {' '.join(vectors)}")
+        for factor in (None, 10, 2):
+            try:
+                if factor is None:
+                    lines = self.solve(*analysis)
+                else:
+                    self.aids["retry"] += 1
+                    lines = self.solve(f"option gminfactor={factor}", *analysis)
+                break
+            except SimulationError:
+                if factor == 2:
+                    raise
+            finally:
+                if factor is not None:
+                    self.send(f"option gminfactor={GMIN_FACTOR}")
         simulated = [float(match.group(1)) for line in lines if (match := TEMPERATURE.search(line))]
         if not simulated or abs(simulated[-1] - float(temperature)) > 1e-6:
             raise SimulationError(f"the operating point ran at {simulated} C, not {temperature} C")

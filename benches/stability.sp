@@ -6,8 +6,11 @@ Okeref buffer loop gain by Tian's method, code 32, load cload
 
 vavdd avdd 0 {vdd}
 .option klu
-xdut avdd 0 trim0 trim1 trim2 trim3 trim4 trim5 vout fb fb_amp okeref_probed
+xdut avdd 0 trim0 trim1 trim2 trim3 trim4 trim5 stby vout fb fb_amp okeref_probed
+vstby stby 0 0
 cload vout 0 {cload}
+
+.include nodeset.inc
 
 * probe between the compensator side (fb) and the buffer input (fb_amp)
 vprobe fb_amp fb dc 0 ac 1

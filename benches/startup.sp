@@ -6,8 +6,9 @@ vavdd avdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 * The loop snaps on within about 0.2 us once the supply gives the mirror headroom. With KLU at reltol 1e-4
 * the 1 ms ramp at ss, -40 C and 3.0 V with bcs passives stopped there. KLU at 1e-5 and the default solver
 * at 1e-4 both passed every ramp of the five corners, KLU in four fifths of the time, so the 1 ms ramp
-* solves with KLU at 1e-5. The 10 us ramp, whose 50 ns step is fine against its snap, keeps 1e-4.
-.option klu reltol=1e-4
+* solves with KLU at 1e-5. The 10 us ramp, whose 50 ns step is fine against its snap, keeps 1e-4. The running
+* point solves at the options' 1e-6, where its gmin stepping passed at every corner and at 1e-4 it did not.
+.option klu
 .save v(vout) v(avdd) i(vavdd) v(xdut.xstartup.start) v(xdut.xstartup.base) v(xdut.xstartup.collector)
 .save @n.xdut.xmirror.xcascode_in1.nsg13_hv_pmos[ids] @n.xdut.xmirror.xcascode_in2.nsg13_hv_pmos[ids]
 
@@ -21,6 +22,8 @@ let vout_op = v(vout)
 let iop_op_ua = (@n.xdut.xmirror.xcascode_in1.nsg13_hv_pmos[ids] + @n.xdut.xmirror.xcascode_in2.nsg13_hv_pmos[ids])*1e6
 print vout_op iop_op_ua
 set vout_running = "$&vout_op"
+
+option reltol=1e-4
 
 * Ramp from a solution at zero supply, not from the running point. The step is capped at 50 ns for
 * the 10 us ramp and at a two-thousandth of the 1 ms one, where 50 ns took five minutes a run.

@@ -1,5 +1,5 @@
 * okeref_mirror: cascoded, degenerated PMOS mirror in units of 10 uA
-.subckt okeref_mirror avdd avss iop k rtop comp bias buf sense vlog
+.subckt okeref_mirror avdd avss iop k rtop comp bias buf sense vlog sleep hold
 
 * input, two units with the cascode bias resistor
 xdegen_in1 avdd source_in1 avss rppd w=1u l=96u ; 25 kOhm, 0.25 V at 10 uA, so the resistors set the ratio and the PMOS noise is divided down
@@ -61,6 +61,12 @@ xcascode_sense sense iop drain_sense avdd sg13_hv_pmos w=20u l=1u
 xdegen_rail avdd source_rail avss rppd w=1u l=96u
 xmain_rail drain_rail gate source_rail avdd sg13_hv_pmos w=40u l=2u
 xcascode_rail vlog iop drain_rail avdd sg13_hv_pmos w=20u l=1u ; saturated up to about 2.3 V at slow_cold and 2.27 V at ss, 85 C, 3.0 V, holds vlog's low-frequency ripple near -80 dB
+
+* gate lines held in standby
+* With no current the gate lines float to within 0.2 V of avdd, and every cascode whose drain falls to avss would
+* see more from gate to drain than the 3.3 V rating at 3.6 V. A small copy of the divider's current holds them lower.
+xhold_switch iop sleep hold_drain avss sg13_hv_nmos w=1u l=0.6u ; closed only in standby
+xhold_sink hold_drain hold avss avss sg13_hv_nmos w=1u l=4u ; a quarter of the divider's foot, about 0.1 uA into the input branch
 
 * Gate lines, routed over an avdd plate. A load to avss makes them lag avdd in the row band, and every
 * output's current then carries the ripple, which put tap63 at -43 dB at 100 kHz.

@@ -56,7 +56,7 @@ def node(level, index):
 # vlog is one unit of the mirror's current in an rppd strip, so it is referred to avss and the cascode
 # holds avdd off it. It must stay 0.2 V above tap63 (1.84 V at slow_cold) and below the rail cascode's
 # saturation edge, which is lowest at ss, 85 C and 3.0 V (about 2.27 V). The strip and its decoupler return on their own port, which
-# the top level wires to avss, so that the rail's return can be routed apart from the inverters' ground.
+# the top level wires to the standby block's cut, so that the strip joins vlog only once the loop runs.
 def rail():
     lines = ["* vlog rail, fed by one unit of the mirror"]
     stack = ["vlog", *(f"rail{index}" for index in range(1, RAIL_UNITS)), "rail_return"]

@@ -1,7 +1,7 @@
 Crossings
 =========
 
-The CI corners put slow transistors in the cold at 3.0 V and fast ones in the heat at 3.6 V, with passives that follow the transistors, and the project adds two corners of its own, ss transistors with bcs passives at -40 C and 3.0 V (slow_cold_fast_passives) and sf transistors at -40 C and 3.0 V (sf_cold). The runs below put the other ends of the specification's ranges against each other, once and outside CI. Each ran the shortest benches of the buffer and the tree on the extracted core: psrr for the supply rejection of vout and of the buffer input, stability for the buffer's loop, both start-up ramps for the start-up and the cold loop, trim for the tree, kick for the buffer under a sampling load, and tc for the trimmed level over temperature, all with nominal devices. The figures below come from the circuit with the start-up detector out of saturation. Corners without passives named use typical ones. The corners of the crossings are in benches/crossings.toml, which includes signoff/okeref.toml, and every command below was run from the project's root after ``make layout extracted``. The five CI corners are in the README's results, from the last whole CI run.
+The CI corners put slow transistors in the cold at 3.0 V and fast ones in the heat at 3.6 V, with passives that follow the transistors, and the project adds two corners of its own, ss transistors with bcs passives at -40 C and 3.0 V (slow_cold_fast_passives) and sf transistors at -40 C and 3.0 V (sf_cold). The runs below put the other ends of the specification's ranges against each other, once and outside CI. Each ran the shortest benches of the buffer and the tree on the extracted core: psrr for the supply rejection of vout and of the buffer input, stability for the buffer's loop, both start-up ramps for the start-up and the cold loop, trim for the tree, kick for the buffer under a sampling load, and tc for the trimmed level over temperature, all with nominal devices. The figures of the first table come from the circuit with the start-up detector out of saturation, before standby, and were not run again on the standby circuits (signoff/pending). The second table is the standby deck's, on the circuit of the last whole CI run. Corners without passives named use typical ones. The corners of the crossings are in benches/crossings.toml, which includes signoff/okeref.toml, and every command below was run from the project's root after ``make layout extracted``. The five CI corners are in the README's results, from the last whole CI run.
 
 .. list-table::
    :header-rows: 1
@@ -90,3 +90,84 @@ The commands:
 - ff, 85 C, 3.0 V: ``signoff sim benches/crossings.toml psrr stability startup trim kick tc --samples 0 --corner fast_hot --at vdd=3.0``
 - ss, 85 C, 3.0 V: ``signoff sim benches/crossings.toml psrr stability startup trim kick tc --samples 0 --corner slow_cold --at temp=85``
 - the other four: ``signoff sim benches/crossings.toml psrr stability startup trim kick tc --samples 0 --corner sf_hot,fs_cold,fs_hot,ff_wcs_hot``
+
+Standby at the crossings
+------------------------
+
+The standby deck ran both its sequences once at each crossing, on the circuit with the standby circuits. Sequence 2 ramps the supply with stby high and wakes 105 us after the ramp, sequence 1 enters standby from the running state, wakes after 200 us and takes a 2 us standby pulse. The standby current, vout in standby and the gate-source voltage met their limits everywhere, and every wake settled on the running point. The largest gate-drain voltage of an sg13_hv device passed 3.3 V at five crossings at 3.6 V, most in sequence 2, where the supply ramps with stby high, while the CI corner fast_hot (ff, 85 C, 3.6 V, bcs) reads 3.26 V. The device is not traced yet, and the case stays open on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 10 10 12 22 14
+
+   * - Crossing
+     - Standby current, sequence 2 / 1 (uA)
+     - vout in standby (mV)
+     - Wake settled (%)
+     - I_op after each wake (uA)
+     - Largest V_GS / V_GD in sequence 1 / V_GD in sequence 2 (V)
+     - Result
+   * - ff, -40 C, 3.6 V, bcs
+     - 1.01 / 1.02
+     - 0.07
+     - 0.0001
+     - 21.7 to 21.7
+     - 3.19 / 3.33 / 3.54
+     - open, gate-drain above 3.3 V (signoff/pending)
+   * - ff, 85 C, 3.0 V, bcs
+     - 1.18 / 1.18
+     - 0.18
+     - 0.0001
+     - 21.6 to 21.6
+     - 2.72 / 2.72 / 2.80
+     - pass
+   * - ss, 85 C, 3.0 V, wcs
+     - 0.69 / 0.69
+     - 0.20
+     - 0.0003
+     - 18.3 to 18.3
+     - 2.77 / 2.91 / 3.02
+     - pass
+   * - sf, 85 C, 3.6 V
+     - 1.12 / 1.12
+     - 0.19
+     - 0.0000
+     - 19.8 to 19.8
+     - 3.15 / 3.24 / 3.49
+     - open, gate-drain above 3.3 V (signoff/pending)
+   * - fs, -40 C, 3.0 V
+     - 0.55 / 0.55
+     - 0.41
+     - 0.0001
+     - 19.9 to 19.9
+     - 2.84 / 2.93 / 3.03
+     - pass
+   * - fs, 85 C, 3.6 V
+     - 1.11 / 1.12
+     - 0.16
+     - 0.0001
+     - 19.8 to 19.8
+     - 3.14 / 3.17 / 3.43
+     - open, gate-drain above 3.3 V (signoff/pending)
+   * - ff, 85 C, 3.6 V, wcs
+     - 0.97 / 0.97
+     - 0.17
+     - 0.0005
+     - 18.3 to 18.3
+     - 3.11 / 3.26 / 3.44
+     - open, gate-drain above 3.3 V (signoff/pending)
+   * - sf, -40 C, 3.6 V
+     - 0.75 / 0.75
+     - 0.53
+     - 0.0000
+     - 19.9 to 19.9
+     - 3.23 / 3.50 / 3.63
+     - open, gate-drain above 3.3 V (signoff/pending)
+
+The commands:
+
+- ``signoff sim benches/crossings.toml standby --samples 0 --corner fast_hot --at temp=-40``
+- ``signoff sim benches/crossings.toml standby --samples 0 --corner fast_hot --at vdd=3.0``
+- ``signoff sim benches/crossings.toml standby --samples 0 --corner slow_cold --at temp=85``
+- ``signoff sim benches/crossings.toml standby --samples 0 --corner sf_cold --at vdd=3.6``
+- ``signoff sim benches/crossings.toml standby --samples 0 --corner sf_hot,fs_cold,fs_hot,ff_wcs_hot``

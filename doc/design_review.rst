@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work by reviewers who had no part in it, and reviewed a second time by reading the plan against the specification. Each finding below names its failing case, its severity, the fix taken into the design, and the test or run that covers it. Rows 12 and 13 come from the second reading. Rows 14 to 24 come from a second review, of the layout and model plan together with the first cut, whose findings 12 to 22 they are in that order. Rows 25 to 29 come from a third review, of the row band, standby and the 0.6 V output together with the built circuit, whose findings 23, 24, 29, 30 and 31 they are in that order. Its findings 25 to 28 concern standby, which is not built yet, and signoff/pending lists them. Rows 30 to 35 come from a fourth review, of the row band as built and of CI's cost on a slower host, whose findings 32 to 35, 37 and 38 they are in that order. Its findings 36, 39 and 40 concern standby and the 0.6 V output, and signoff/pending lists them.
+The plan was reviewed before design work by reviewers who had no part in it, and reviewed a second time by reading the plan against the specification. Each finding below names its failing case, its severity, the fix taken into the design, and the test or run that covers it. Rows 12 and 13 come from the second reading. Rows 14 to 24 come from a second review, of the layout and model plan together with the first cut, whose findings 12 to 22 they are in that order. Rows 25 to 29 come from a third review, of the row band, standby and the 0.6 V output together with the built circuit, whose findings 23, 24, 29, 30 and 31 they are in that order. Rows 30 to 35 come from a fourth review, of the row band as built and of CI's cost on a slower host, whose findings 32 to 35, 37 and 38 they are in that order. Rows 36 to 40 take the third review's findings 25 to 28 and the fourth review's finding 40, which concern standby. The fourth review's findings 36 and 39 concern CI's cost with the modes and the 0.6 V output, and signoff/pending lists them.
 
 .. list-table::
    :header-rows: 1
@@ -187,3 +187,28 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - serious
      - The detector's current reaches the injector's gate through a PMOS and an NMOS mirror that pull start down with about 50 uA of capability, so the release rests on that sink alone and not on the pull-up's current or on start's high level. The pull-up's gate moved from sense to the detector's base. The second source of vlog comes with standby.
      - row startup_supply_half_iop (the supply at which I_op passes half its final value in the 1 ms ramp, at most 2.2 V, every corner); the standby rows once standby is built
+   * - 36
+     - Standby as first planned leaves sg13_hv gates across the whole supply at fast_hot: the start-up pull-up, xmhold_gate and xmhold at 3.60 V from gate to source, and the mirror's cascodes at about 3.5 V from gate to drain with the gate lines floating near avdd. The hazard watch read gate-source only.
+     - serious
+     - The pull-up is an rppd resistor through an NMOS cut on awake under an NMOS clamp on vlog. xrhold_sense hangs from vlog, and the hold's pull-down leg sits under a clamp on vlog with a diode floor, so xmhold's gate stays near 0.6 V above avss. A copy of the vlog divider's current holds the mirror's gate lines near 3.2 V at fast_hot, lifted by a plate from avdd while the supply ramps. The output device's drain stays 0.4 V above vout through a PMOS switch and a 2 MOhm pull-up. The watch reads gate-drain beside gate-source in every standby case and both ramps.
+     - rows standby_vgs and standby_vgd (standby deck, both sequences, every corner), startup_vgd (both ramps, every corner)
+   * - 37
+     - A series cut must conduct while running, so it needs a gate that is high while running. A local inverter from avdd puts 3.6 V on its own gates, and shunts alone leave 8.35 uA at fast_hot against the 2 uA row.
+     - serious
+     - okeref_standby turns stby into sleep and awake at vlog level, and two late phases about 0.7 us behind them. Every series cut is an NMOS on awake under a clamp on vlog, and every shunt an NMOS on sleep. vlog in standby comes from a 3 and 9 MOhm rhigh divider, 0.3 uA at 3.6 V, and the strip joins it only once the start-up detector releases. The output switch is a PMOS whose gate is the hold's missing line, since its source must stay a threshold above vout.
+     - row standby_current (standby deck, the ramp with stby high, every corner) and standby_current_entry (entry from the running state); the fault startup_cut_on_sleep
+   * - 38
+     - The standby bench as planned holds about 625 us a corner at the start-up deck's 50 ns step, 16 to 25 core-minutes over four corners, and as much again for a fault that reruns it.
+     - serious
+     - The standby deck caps its step at 0.5 us and lets the stby edges and breakpoints force the fine steps, in two runs a corner, and the fault reruns the shorter one alone.
+     - the cost of each bench in the README, from the last whole clean-clone run
+   * - 39
+     - The plan said both buffer hold resistors draw 1.7 uA in standby. Only xrhold_gate draws then, and xrhold_sense draws while running.
+     - minor
+     - Both are rhigh strips, xrhold_sense of 10 MOhm from vlog and xrhold_gate of 20 MOhm into the hold's floor, which draws about 0.15 uA in standby.
+     - row standby_current
+   * - 40
+     - The standby deck's step of 0.5 to 1 us is the one that failed at the loop's snap in the 1 ms ramp at sf, -40 C and 3.6 V, and each wake repeats the snap.
+     - serious
+     - Breakpoints every 10 ns for 2 us and every 25 ns for 10 us after each wake, and every 25 ns for 5 us after each entry. 50 ns after the wakes alone stopped at an entry at sf_cold, and 25 ns stopped at the wake after the 2 us pulse.
+     - the standby rows at every corner; the crossings in doc/crossings.rst

@@ -191,3 +191,33 @@ The detector HBT had its collector on start, pulled up by about 2 uA, and its ba
 The first version kept the pull-up's gate on sense. With the diode in place sense sits one V_GS high even at a small current, the pull-up's V_SG fell, and the loop passed half its current only at 2.43 V of supply at tt. The pull-up's gate now sits on the detector's base, and the loop passes half its current at 1.49 to 1.86 V in the 1 ms ramp. The largest gate-source voltage is now 2.99 V, the pull-up's at fast_hot.
 
 With the new detector the 1 ms ramp at ss, -40 C and 3.0 V with bcs passives stopped with "timestep too small" at 618 us, at the start of the loop's snap, in an m-group HBT of the extracted okeref_cgen, with KLU at reltol 1e-4, and so did sf at 85 C. With the step cap at a thousandth of the ramp instead of a two-thousandth the same case passed, and ss, 85 C and 3.0 V with bcs passives stopped instead, so the snap passes or fails with the step sequence at that tolerance. KLU at 1e-5 passed all 25 ramps of the five corners (``signoff sim signoff/okeref.toml startup --samples 0`` at each corner, with the ramps at -40 C and 85 C that the rows startup_fast_cold and startup_slow_hot name), and the default solver at 1e-4 passed the 13 ramps of CI's rows in about a quarter more time than KLU at 1e-5, so the 1 ms ramp now solves with KLU at 1e-5. The 10 us ramp keeps 1e-4, and the deck in that form passed all 25 ramps again. KLU is no longer needed to pass the cold transients. Copies of the start-up and kick decks with the default solver passed both ramps at slow_cold, slow_cold_fast_passives, sf_cold and ff at -40 C and every kick at those corners, with the same figures, in about twice the time, so both decks keep KLU for its speed.
+
+Standby left gates across the whole supply
+------------------------------------------
+
+The first standby circuit followed the plan's switches and put the vlog rail's strip behind an NMOS cut on awake. The standby deck at fast_hot, with a watch of every sg13_hv device's gate-source and gate-drain voltage, then read 3.59 V on xmhold's gate, 3.57 V from xmout's gate to its drain, 3.45 to 3.49 V from the mirror's cascode gates to their drains and 3.48 V on the injector. An NMOS cut on awake with its drain on a node that rises to avdd in standby sees the whole supply from gate to drain, so every such cut now sits under an NMOS whose gate is on vlog, which holds its source below vlog less a threshold. The mirror's gate lines float to within 0.15 V of avdd with no current, so a copy of a quarter of the vlog divider's current holds them near 3.2 V at fast_hot, and a 2 pF plate from avdd lifts that copy while the supply ramps, where the gate lines follow avdd and read 3.47 V without it. A strip cut on awake also latches vlog near one threshold at power-up, where awake is vlog, so the strip's cut follows the start-up detector instead. The runs were ``signoff sim signoff/okeref.toml standby`` at each corner, extracted core.
+
+The buffer's output device in standby and at a wake
+---------------------------------------------------
+
+With vout pulled to avss in standby, xmout's drain followed vout and its gate sat at avdd. An NMOS cut on awake in the output let the drain fall with vout at a wake, a PMOS switch with its well on its source let it leak down to 0.1 V, and a switch that waited for the hold to let go left the same 3.43 to 3.50 V after it, since the first stage rails xmout's gate to avdd while vout starts from avss. A switch with its well on avdd kept the drain near 0.7 V by the body effect, a PMOS copy of the first stage's load into the drain kept it up, and a PMOS from xmout's gate to the drain limited the gate's rail, but each of those three left the operating point from nothing failing at ss, -40 C, in the psrr and level decks. A 2 MOhm rppd from avdd to xmout's drain keeps about 1 uA in the switch, so the drain stays about 0.4 V above vout whenever xmout is off, and the largest gate-drain voltage at fast_hot fell to 3.26 to 3.28 V.
+
+Entry into standby drove vout up
+--------------------------------
+
+A run of the model bench's standby transients saw vout jump to 1.67 V at tt and 1.91 V at fast_hot for about 0.2 us at each entry, with 1.2 to 1.45 mA from avdd. As I_op fell, Q_C's base-emitter voltage fell with it, and the buffer, still biased, followed vout = inp - V_BE(Q_C) up towards inp. The core now stops and the buffer's bias line opens about 0.7 us after sleep, through an RC of 1 MOhm and 1 pF and two inverters in okeref_standby, so the hold has shut the output stage first, and vout now falls from its running value with no peak (standby deck at tt, sequence 1).
+
+Operating points from nothing with the standby circuits
+-------------------------------------------------------
+
+With the standby circuits in place the operating point from nothing failed in gmin and source stepping at ss and -40 C, in one deck or another, with almost every change of the buffer's hold, of its output switch or of the start-up's cut, and passed again with another. vlog now has two sources, and its strip joins it only when the start-up detector releases, which the stepping crosses as a fold. Dynamic gmin stepping by a factor of 3 instead of 10 (the spice options) passed the psrr, noise, kick, trim and start-up decks at every corner. The stability deck, whose probe splits fb, still failed at slow_cold and passes with hints at the running levels of ten nodes (benches/nodeset.inc). The same hints in the start-up deck failed its solution at zero supply at slow_cold and slow_cold_fast_passives, and typical hints once lost the slow corner (entry "Fixed nodesets lose the slow corner"), so no other deck takes them. In the level and tc benches one mismatch sample at slow_cold failed at a factor of 3 and at ngspice's 10 and passed at 2, so their operating point is solved once more at 10 and then 2 after a failure (aid_retry). The standby deck solves no running point: it starts both sequences from zero supply and takes its running value from its own transient. The transient operating point with the supply ramped over 10 us solved at ss, -40 C with bcs passives, but left the psrr deck's 1 kHz figure at 53.8 dB against 81.7 dB, because the slow nodes had not settled, so it is not used.
+
+The buffer's cut and the row band
+---------------------------------
+
+The cut that opens the buffer's bias line in standby sits under a clamp whose gate is on vlog, and vlog carries a little of avdd through its 3 MOhm standby source. At w = 4 um the two devices' resistance moved the cascode level with that ripple and took psrr_250k at slow_cold from 41.5 to 39.9 dB. At w = 20 um it is 41.5 dB again (psrr deck at slow_cold, extracted core).
+
+A fast ramp starts the loop after it ends
+-----------------------------------------
+
+vlog comes from a 3 and 9 MOhm divider until the strip joins it, and the tree's wells and junctions put a few picofarads on it, so in the 10 us ramp vlog and awake lag the supply and the loop starts a few microseconds after the ramp ends, where the bias line then steps up and kicked vout through the Miller capacitor to 7.2% above its final value at slow_cold. An NMOS from vout to avss with its gate on missing holds vout down until the bias is there, and the 10 us ramp now settles with no peak above its final value. The 1 ms ramp still passes half of I_op at 1.4 to 1.8 V of supply.

@@ -17,7 +17,9 @@ CORNERS = ("tt", "slow_cold", "fast_hot", "slow_cold_fast_passives")
 TC_CORNERS = ("tt", "slow_cold", "fast_hot")
 LOADS = ("5p", "50p")
 RAMPS = {"10u": ("10 us", 1e6, "us"), "1m": ("1 ms", 1e3, "ms")}
-COLOURS = {"tt": "black", "slow_cold": "tab:blue", "fast_hot": "tab:red", "slow_cold_fast_passives": "tab:green"}
+COLOURS = {"tt": "black", "slow_cold": "tab:blue", "fast_hot": "tab:red", "slow_cold_fast_passives": "tab:green", "sf_cold": "tab:purple"}
+WAKE_CORNERS = (*CORNERS, "sf_cold")
+SEQUENCE = "1"
 SIZE_INCHES = (6.4, 4.0)
 DPI = 100
 LIMIT_BYTES = 100_000
@@ -292,6 +294,24 @@ def draw_startup(axes, curves):
     legend(axes[0])
 
 
+def wake(root):
+    bench = Bench(root, "standby", WAKE_CORNERS, "sequence", (SEQUENCE,))
+    curves = []
+    for corner in WAKE_CORNERS:
+        time, vout, stby = table(bench.folder(corner, SEQUENCE), "standby.txt", ["time", "v(vout)", "v(stby)"])
+        curves.append((corner, [value * 1e6 for value in time], vout, stby))
+    return Plot("wake", bench, "Entry into standby, a wake after 200 us and a 2 us standby pulse, code 32 into 20 pF", draw_wake, curves)
+
+
+def draw_wake(axes, curves):
+    for corner, time, vout, stby in curves:
+        axes[0].plot(time, vout, color=COLOURS[corner], linewidth=1, label=corner)
+        axes[0].plot(time, [value / 4 for value in stby], ":", color=COLOURS[corner], linewidth=0.7)
+    axes[0].set_xlabel("Time (us)", fontsize=8)
+    axes[0].set_ylabel("Output solid, stby / 4 dotted (V)", fontsize=8)
+    legend(axes[0])
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("root", nargs="?", type=Path, default=ROOT / "build/signoff/okeref",
@@ -306,6 +326,7 @@ def main():
     # Every table is read before the first file is written, so a failed run leaves no partial set.
     plots = [temperature(arguments.root), trim(arguments.root), noise(arguments.root), psrr(arguments.root), loop(arguments.root)]
     plots += [startup(arguments.root, ramp) for ramp in RAMPS]
+    plots.append(wake(arguments.root))
     for plot in plots:
         print(f"wrote {plot.write(arguments.out)}")
 

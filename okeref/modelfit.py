@@ -56,6 +56,54 @@ def line_sensitivity(supplies, levels):
     return float(slope / (slope * REFERENCE_SUPPLY + intercept))
 
 
+def supply_line(supplies, values):
+    """Value at 3.3 V and relative change per volt of a quantity that is a line in the supply."""
+    v = finite("supplies", supplies)
+    y = finite("values", values)
+    if len(v) != len(y) or len(set(v)) < 2:
+        raise FitError("a line in the supply needs two supplies at least")
+    slope, intercept = np.polyfit(v, y, 1)
+    value = float(slope * REFERENCE_SUPPLY + intercept)
+    if value <= 0:
+        raise FitError(f"the line gives {value:.3g} at {REFERENCE_SUPPLY} V, not a positive value")
+    return value, float(slope / value)
+
+
+def waveform(times, values):
+    t = finite("times", times)
+    y = finite("values", values)
+    if len(t) != len(y) or np.any(np.diff(t) < 0):
+        raise FitError("a waveform needs one value a time point, in rising time")
+    return t, y
+
+
+def average(times, values, start, stop):
+    """Mean of a sampled waveform from start to stop, by the trapezoid rule with both ends interpolated."""
+    t, y = waveform(times, values)
+    if not t[0] <= start < stop <= t[-1]:
+        raise FitError(f"the waveform from {t[0]:.4g} to {t[-1]:.4g} s does not cover {start:.4g} to {stop:.4g} s")
+    inside = (t > start) & (t < stop)
+    points = np.concatenate(([start], t[inside], [stop]))
+    samples = np.concatenate(([np.interp(start, t, y)], y[inside], [np.interp(stop, t, y)]))
+    return float(np.sum((samples[1:] + samples[:-1]) / 2 * np.diff(points)) / (stop - start))
+
+
+def crossing(times, values, level, after, rising):
+    """First time after a given time at which a sampled waveform passes level upwards or downwards."""
+    t, y = waveform(times, values)
+    if not t[0] <= after < t[-1]:
+        raise FitError(f"the waveform from {t[0]:.4g} to {t[-1]:.4g} s does not hold {after:.4g} s")
+    later = t > after
+    t, y = np.concatenate(([after], t[later])), np.concatenate(([np.interp(after, t, y)], y[later]))
+    below = y < level
+    for index in range(1, len(t)):
+        if below[index - 1] == rising and below[index] != rising:
+            share = (level - y[index - 1]) / (y[index] - y[index - 1])
+            return float(t[index - 1] + share * (t[index] - t[index - 1]))
+    direction = "rises" if rising else "falls"
+    raise FitError(f"the waveform never {direction} through {level:.4g} after {after:.4g} s")
+
+
 def output_impedance(frequencies, impedances, corner=1e4, high=1e5):
     """R_out, L_out and R_high of Z = R_out + (j 2 pi f L_out parallel to R_high).
 

@@ -11,7 +11,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "models" / "okeref.va"
-PINS = "avdd avss trim0 trim1 trim2 trim3 trim4 trim5 vout".split()
+MACRO = ROOT / "cells" / "okeref.spice"
 VDD_WIDTH = 0.05
 
 DEFAULTS = {
@@ -19,6 +19,7 @@ DEFAULTS = {
     "voff_0": 0.0, "voff_1": 0.0, "voff_2": 0.0, "r_out": 1.0, "l_out": 1e-4, "r_high": 1e3,
     "noise_white": 1e-7, "noise_flicker": 1e-6, "noise_pole": 32e3, "idd": 200e-6,
     "gain_shift": 0.0, "slope_shift": 0.0, "offset_shift": 0.0, "vdd_on": 2.4, "bit_width": 0.02,
+    "i_standby": 1e-6, "s_standby": 0.0, "tau_fall": 1e-6, "tau_rise": 10e-6,
 }
 
 # every parameter away from its default
@@ -27,6 +28,7 @@ FIT = {
     "voff_0": 0.0123, "voff_1": -1.1e-4, "voff_2": 2.2e-7, "r_out": 0.83, "l_out": 1.3e-4, "r_high": 870.0,
     "noise_white": 1.4e-7, "noise_flicker": 2.1e-6, "noise_pole": 21e3, "idd": 213e-6,
     "gain_shift": 1.5e-3, "slope_shift": -2.5e-6, "offset_shift": 0.7e-3, "vdd_on": 2.35, "bit_width": 0.025,
+    "i_standby": 0.85e-6, "s_standby": 0.35, "tau_fall": 0.7e-6, "tau_rise": 6.5e-6,
 }
 
 VALUE = re.compile(r"^(\S+)\s+=\s+([-+0-9.eE]+)(?:,[-+0-9.eE]+)?\s*$", re.M)
@@ -67,9 +69,13 @@ def model_card(parameters):
     return "\n".join(lines) + " )"
 
 
-def instance(name, trims, vout, avdd="avdd"):
-    """Instance with the trim pins on the given nodes, trim0 first."""
-    return f"N{name} {avdd} 0 {' '.join(trims)} {vout} okeref_fit"
+def instance(name, trims, vout, avdd="avdd", stby="0"):
+    """Instance with the trim pins on the given nodes, trim0 first, running unless stby is high."""
+    return f"N{name} {avdd} 0 {' '.join(trims)} {stby} {vout} okeref_fit"
+
+
+def standby_current(parameters, vdd):
+    return parameters["i_standby"] * (1 + parameters["s_standby"] * (vdd - 3.3))
 
 
 def code_pins(code, high="avdd"):
@@ -112,7 +118,9 @@ def simulate(folder, name, osdi, netlist, control, parameters=FIT):
 def test_pins_in_macro_order():
     header = re.search(r"module\s+okeref\s*\(([^)]*)\)", SOURCE.read_text())
     assert header, "models/okeref.va has no module okeref"
-    assert [pin.strip() for pin in header.group(1).split(",")] == PINS
+    macro = re.search(r"^\.subckt\s+okeref\s+(.*)$", MACRO.read_text(), re.M)
+    assert macro, "cells/okeref.spice has no subcircuit okeref"
+    assert [pin.strip() for pin in header.group(1).split(",")] == macro.group(1).split()
 
 
 def test_parameters_and_defaults():
@@ -234,3 +242,107 @@ def test_supply_ramp(tmp_path, osdi):
     values = simulate(tmp_path, "ramp", osdi, netlist, control)
     assert abs(values["early"][0]) < 1e-6
     assert values["final"][0] == pytest.approx(level(FIT, 63), abs=1e-3)
+
+
+# standby
+STANDBY_AT = 5e-6
+WAKE_AT = 45e-6
+EDGE = 20e-9
+
+
+def standby_netlist(vdd, logic):
+    """The model on code 40 with stby at avdd levels from a logic waveform, through 10 kOhm.
+
+    vout has no load, so the output network passes the level as it is and the waveform is the state's alone.
+    """
+    return "\n".join([
+        f"Vdd avdd 0 {vdd}",
+        f"Vlogic logic 0 dc 0 pwl({logic})",
+        "Bstby drive 0 v=v(avdd)*v(logic)",
+        "Rstby drive stby 10k",
+        instance(40, code_pins(40), "vout", stby="stby"),
+    ])
+
+
+def sequence(*edges):
+    """A logic waveform that steps at each given time, low first, with 20 ns edges."""
+    points, level = ["0 0"], 0
+    for at in edges:
+        points.append(f"{at!r} {level}")
+        level = 1 - level
+        points.append(f"{at + EDGE!r} {level}")
+    return " ".join(points)
+
+
+@pytest.mark.parametrize("vdd", [3.0, 3.3, 3.6])
+def test_standby_operating_point(tmp_path, osdi, vdd):
+    netlist = "\n".join([f"Vdd avdd 0 {vdd}", f"Vstby stby 0 {vdd}", instance(40, code_pins(40), "vout", stby="stby")])
+    values = simulate(tmp_path, "asleep", osdi, netlist, "op\nprint v(vout) i(vdd) i(vstby)")
+    assert abs(values["v(vout)"][0]) < 1e-15
+    assert -values["i(vdd)"][0] == pytest.approx(standby_current(FIT, vdd), rel=1e-9)
+    assert values["i(vstby)"][0] == 0.0
+
+
+def test_stby_reads_against_half_the_supply(tmp_path, osdi):
+    # stby one bit width above avdd/2 leaves the state at 1 - bit, between standby and running
+    vdd = 3.3
+    pin = vdd / 2 + FIT["bit_width"]
+    netlist = "\n".join([f"Vdd avdd 0 {vdd}", f"Vstby stby 0 {pin}", instance(40, code_pins(40), "vout", stby="stby")])
+    values = simulate(tmp_path, "half", osdi, netlist, "op\nprint v(vout) i(vdd)")
+    state = 1 - bit(FIT, pin, vdd)
+    assert 0.1 < state < 0.2
+    assert values["v(vout)"][0] == pytest.approx(state * level(FIT, 40), abs=1e-6)
+    current = FIT["idd"] * state + standby_current(FIT, vdd) * (1 - state)
+    assert -values["i(vdd)"][0] == pytest.approx(current, rel=1e-6)
+
+
+@pytest.mark.parametrize("vdd", [3.0, 3.6])
+def test_standby_current_from_the_transient(tmp_path, osdi, vdd):
+    late = WAKE_AT - 1e-6
+    control = "\n".join([
+        "tran 10n 60u 0 10n",
+        "meas tran running find i(vdd) at=4u",
+        f"meas tran idle find i(vdd) at={late!r}",
+        f"meas tran asleep find v(vout) at={late!r}",
+        "meas tran back find i(vdd) at=59u",
+    ])
+    values = simulate(tmp_path, "idle", osdi, standby_netlist(vdd, sequence(STANDBY_AT, WAKE_AT)), control)
+    assert -values["running"][0] == pytest.approx(FIT["idd"], rel=1e-9)
+    assert -values["idle"][0] == pytest.approx(standby_current(FIT, vdd), rel=1e-6)
+    assert abs(values["asleep"][0]) < 1e-9
+    # 14 us after the wake, about two tau_rise, the current has come most of the way back
+    state = 1 - math.exp(-(59e-6 - WAKE_AT - EDGE / 2) / FIT["tau_rise"])
+    assert -values["back"][0] == pytest.approx(FIT["idd"] * state + standby_current(FIT, vdd) * (1 - state), rel=1e-3)
+
+
+def test_vout_falls_and_rises_with_the_time_constants(tmp_path, osdi):
+    entry, wake = STANDBY_AT + EDGE / 2, WAKE_AT + EDGE / 2
+    running = level(FIT, 40)
+    control = "\n".join([
+        "tran 10n 80u 0 10n",
+        f"meas tran fallen when v(vout)={running / math.e!r} fall=1",
+        f"meas tran risen when v(vout)={running * (1 - 1 / math.e)!r} rise=1",
+        "meas tran settled find v(vout) at=80u",
+    ])
+    values = simulate(tmp_path, "edges", osdi, standby_netlist(3.3, sequence(STANDBY_AT, WAKE_AT)), control)
+    assert values["fallen"][0] - entry == pytest.approx(FIT["tau_fall"], rel=2e-3)
+    assert values["risen"][0] - wake == pytest.approx(FIT["tau_rise"], rel=2e-3)
+    assert values["settled"][0] == pytest.approx(running * (1 - math.exp(-(80e-6 - wake) / FIT["tau_rise"])), abs=1e-5)
+
+
+def test_short_pulse_resumes_from_where_it_fell(tmp_path, osdi):
+    # a 2 us pulse leaves the state near exp(-2 us / tau_fall), and the wake rises from there with tau_rise
+    pulse = 2e-6
+    entry, wake = STANDBY_AT + EDGE / 2, STANDBY_AT + pulse + EDGE / 2
+    later = wake + FIT["tau_rise"]
+    running = level(FIT, 40)
+    # read where the wake's edge begins, since the waveform turns at its middle
+    control = "\n".join([
+        "tran 10n 20u 0 10n",
+        f"meas tran lowest find v(vout) at={STANDBY_AT + pulse!r}",
+        f"meas tran later find v(vout) at={later!r}",
+    ])
+    values = simulate(tmp_path, "pulse", osdi, standby_netlist(3.3, sequence(STANDBY_AT, STANDBY_AT + pulse)), control)
+    assert values["lowest"][0] == pytest.approx(running * math.exp(-(pulse - EDGE / 2) / FIT["tau_fall"]), rel=2e-3)
+    fallen = math.exp(-(wake - entry) / FIT["tau_fall"])
+    assert values["later"][0] == pytest.approx(running * (1 - (1 - fallen) / math.e), rel=2e-3)

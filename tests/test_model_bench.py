@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import model  # noqa: E402
 from ngspice_pipe import SimulationError  # noqa: E402
+from okeref.modelfit import FitError  # noqa: E402
 
 NETLIST = ROOT / "tests" / "cases" / "model_groups.spice"
 NAMED = {"k", "base", "emitter", "avss", "collector", "iop", "vcn"}
@@ -84,3 +85,56 @@ def test_points_that_differ_fail():
     temperature, supply, vout = sweep((1.0, 1.0, 1.0))
     with pytest.raises(SimulationError):
         model.largest_difference({0: (temperature, supply, vout)}, {0: (temperature[::-1], supply, vout)})
+
+
+def standby_waveform(tau_fall, tau_rise, running=0.995):
+    """vout through the standby sequence, with a spike at entry and a delay at the wake like the transistors'."""
+    entry = model.STANDBY_ENTRY + model.STANDBY_EDGE / 2
+    wake = model.STANDBY_WAKE + model.STANDBY_EDGE / 2
+    times = np.linspace(0.0, model.STANDBY_FINISH, 280001)
+    vout = np.full(times.shape, running)
+    spike = (times > entry) & (times < entry + 0.05e-6)
+    vout[spike] = 1.6
+    asleep = times >= entry + 0.05e-6
+    vout[asleep] = running * np.exp(-(times[asleep] - entry) / tau_fall)
+    awake = times >= wake
+    vout[awake] = running * (1 - np.exp(-(times[awake] - wake) / tau_rise))
+    return times, vout
+
+
+def test_standby_times_from_each_edge():
+    times, vout = standby_waveform(0.3e-6, 5.5e-6)
+    fall, rise = model.standby_times(times, vout)
+    assert fall == pytest.approx(0.3e-6, rel=1e-3)
+    assert rise == pytest.approx(5.5e-6, rel=1e-3)
+
+
+def test_standby_times_fail_where_vout_never_returns():
+    times, vout = standby_waveform(0.3e-6, 5.5e-6)
+    vout[times >= model.STANDBY_WAKE] = 0.0
+    with pytest.raises(FitError):
+        model.standby_times(times, vout)
+
+
+def test_idle_current_adds_every_pin():
+    vectors = model.standby_vectors()
+    columns = [np.zeros(2) for _ in vectors]
+    columns[vectors.index("i(vavdd)")] = np.array([-0.8e-6, -0.8e-6])
+    # 10 mV across the stby pin's 10 kOhm and 20 mV across trim5's, so 1 uA and 2 uA more
+    columns[vectors.index("v(stby_drive)")] = np.full(2, 3.3)
+    columns[vectors.index("v(stby)")] = np.full(2, 3.29)
+    columns[vectors.index("v(drive5)")] = np.full(2, 3.3)
+    columns[vectors.index("v(trim5)")] = np.full(2, 3.28)
+    assert model.idle_current(columns) == pytest.approx([3.8e-6, 3.8e-6], rel=1e-9)
+
+
+def test_stby_drive_low_before_entry_and_after_the_wake():
+    source = model.standby_drive()[0]
+    assert source.startswith("vstandby standby 0 dc 0 pwl(")
+    points = [float(value) for value in source[source.index("pwl(") + 4:-1].split()]
+    times, levels = points[::2], points[1::2]
+    assert levels == [0, 0, 1, 1, 0]
+    assert times[1:] == pytest.approx([
+        model.STANDBY_ENTRY, model.STANDBY_ENTRY + model.STANDBY_EDGE,
+        model.STANDBY_WAKE, model.STANDBY_WAKE + model.STANDBY_EDGE,
+    ])

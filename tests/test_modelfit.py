@@ -128,3 +128,56 @@ def test_samples_are_seeded():
 def test_samples_need_a_group():
     with pytest.raises(FitError):
         modelfit.samples({}, 10, 1)
+
+
+def test_supply_line_at_3v3_and_its_slope():
+    # 0.70 uA at 3.0 V and 0.94 uA at 3.6 V, so 0.82 uA at 3.3 V and 0.4 uA a volt
+    current, slope = modelfit.supply_line([3.0, 3.6], [0.70e-6, 0.94e-6])
+    assert current == pytest.approx(0.82e-6, rel=1e-9)
+    assert slope == pytest.approx(0.4e-6 / 0.82e-6, rel=1e-9)
+
+
+def test_supply_line_needs_two_supplies_and_a_positive_value():
+    with pytest.raises(FitError):
+        modelfit.supply_line([3.3, 3.3], [1e-6, 1e-6])
+    with pytest.raises(FitError):
+        modelfit.supply_line([3.0, 3.6], [-1e-6, -1e-6])
+
+
+def test_average_over_unequal_steps():
+    # a ramp from 0 at 0 s to 10 at 10 s, sampled unevenly, averages 2.5 from 1.5 to 3.5 s
+    times = np.array([0.0, 1.0, 1.2, 4.0, 10.0])
+    assert modelfit.average(times, times, 1.5, 3.5) == pytest.approx(2.5, rel=1e-12)
+
+
+def test_average_takes_a_step_by_its_share():
+    times = np.array([0.0, 2.0, 2.0 + 1e-9, 4.0])
+    values = np.array([1.0, 1.0, 3.0, 3.0])
+    assert modelfit.average(times, values, 1.0, 4.0) == pytest.approx(7.0 / 3.0, rel=1e-6)
+
+
+def test_average_outside_the_waveform_fails():
+    with pytest.raises(FitError):
+        modelfit.average([0.0, 1.0], [1.0, 1.0], 0.5, 1.5)
+
+
+def test_crossing_of_a_decay():
+    times = np.linspace(0.0, 10e-6, 2001)
+    values = np.where(times < 1e-6, 1.0, np.exp(-(times - 1e-6) / 0.7e-6))
+    assert modelfit.crossing(times, values, 1 / math.e, 1e-6, rising=False) == pytest.approx(1.7e-6, rel=1e-3)
+
+
+def test_crossing_after_a_spike_in_either_direction():
+    # up through 0.5 at 1.5 s, down through 0.5 at 3.5 s, up again at 6 s
+    times = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 7.0])
+    values = np.array([0.0, 0.0, 1.0, 1.0, 0.0, 0.0, 1.0])
+    assert modelfit.crossing(times, values, 0.5, 0.0, rising=True) == pytest.approx(1.5)
+    assert modelfit.crossing(times, values, 0.5, 0.0, rising=False) == pytest.approx(3.5)
+    assert modelfit.crossing(times, values, 0.5, 3.6, rising=True) == pytest.approx(6.0)
+
+
+def test_crossing_that_never_comes_fails():
+    with pytest.raises(FitError):
+        modelfit.crossing([0.0, 1.0, 2.0], [1.0, 0.9, 0.8], 0.5, 0.0, rising=False)
+    with pytest.raises(FitError):
+        modelfit.crossing([0.0, 1.0, 2.0], [1.0, 0.9, 0.8], 0.5, 5.0, rising=False)

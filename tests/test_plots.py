@@ -10,7 +10,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "slow_cold", "fast_hot", "slow_cold_fast_passives")
-PLOTS = ("tc", "trim", "noise", "psrr", "stability", "startup_10u", "startup_1m")
+PLOTS = ("tc", "trim", "noise", "psrr", "stability", "startup_10u", "startup_1m", "wake")
 IOP = "@n.xdut.xmirror.xcascode_in1.nsg13_hv_pmos[ids] @n.xdut.xmirror.xcascode_in2.nsg13_hv_pmos[ids]"
 
 CELLS = """* The cells of bench {bench}
@@ -43,6 +43,10 @@ TABLES = {
     "startup": ("startup.txt", "time v(vout) v(avdd)", [
         "0.0e+00 0.0e+00 0.0e+00", "5.0e-06 4.102e-01 1.65e+00", "6.0e-05 9.956e-01 3.3e+00",
     ]),
+    "standby": ("standby.txt", "time v(vout) v(avdd) v(stby) iop", [
+        "1.0e-04 9.953e-01 3.3e+00 0.0e+00 1.98e-05", "2.0e-04 1.0e-05 3.3e+00 3.3e+00 1.0e-09",
+        "4.5e-04 9.953e-01 3.3e+00 0.0e+00 1.98e-05",
+    ]),
 }
 
 
@@ -55,6 +59,8 @@ def folders():
             yield "stability", f"{corner}_cload_{load}"
         for ramp in ("10u", "1m"):
             yield "startup", f"{corner}_tramp_{ramp}"
+    for corner in (*CORNERS, "sf_cold"):
+        yield "standby", f"{corner}_sequence_1"
     for corner in CORNERS[:3]:
         yield "tc", corner
 
@@ -99,6 +105,7 @@ def test_every_plot_is_written(runs):
     ("psrr/tt/supply_rejection.txt", " mag(v(xdut.inp))=>", "lacks the vector mag(v(xdut.inp))"),
     ("trim/tt/trim_output.txt", "9.55000000e-01=>nan", "is not finite"),
     ("tc/tt/command.log", "code = 35=>code = 3x5", "is no number"),
+    ("standby/sf_cold_sequence_1", "delete", "is missing"),
 ])
 def test_broken_runs_fail(runs, where, change, said):
     path = runs / "okeref/spec" / where

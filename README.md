@@ -1,6 +1,6 @@
 # Okeref
 
-Okeref is a 1.000 V reference macro for the column ADCs of an image sensor on IHP SG13G2. It runs from 3.0 to 3.6 V over -40 to 85 C and is trimmed once, at 27 C and 3.3 V, through six static code pins.
+Okeref is a 1.000 V reference macro for the column ADCs of an image sensor on IHP SG13G2. It runs from 3.0 to 3.6 V over -40 to 85 C, is trimmed once, at 27 C and 3.3 V, through six static code pins, and has a standby mode on its stby pin for the sensor's idle frames.
 
 The reference is current-mode. A compensated npn13G2 current generator makes a current I_op of about 20 uA whose drift cancels that of the rppd unit, a cascoded PMOS mirror copies it into a string of identical rppd units (R_ref), a 64:1 tree of transmission gates picks one tap of the string, and a two-stage Miller buffer with cascode compensation drives the output through a compensator diode that cancels the drift of the diode under R_ref. The level is a ratio of resistors times a compensated base-emitter voltage, and the buffer adds no gain, so its offset and noise reach the output once.
 
@@ -10,18 +10,20 @@ The reference is current-mode. A compensated npn13G2 current generator makes a c
         │ sense         │ 2 units     │ 6 units       │ 2 units      │ 2 units     │ 1 unit     1 + 1 unit
         └───────────  [cgen]       node k          tap63 ┐         fb            vlog        [bias] [buffer]
                       m-group      Q_D, R'/R''     ladder│ 64 taps  Q_C (comp)    9 strips
-                      R_ks, cascode                R_main│                        to avss
+                      R_ks, cascode                R_main│                        to the foot cut
                                                    Q_S   │
                                     trim0..trim5 ──►[tree on vlog]──►[filter]──►[buffer]──► vout
                                                                                   ▲   │
                                                                             fb ───┘   Q_C
+ stby ──►[standby]──► sleep, awake, their late phases at vlog level, to the mirror, bias, start-up and buffer
+          vlog's own source in standby, the strip's foot cut, the hold of the mirror's gate lines
 ```
 
 ## Supply rejection across the row band
 
 A column ADC turns anything that moves the reference once a row into row banding, and the supply carries the ADCs' own switching at the line rate, 10 to 250 kHz. Two paths used to carry avdd to vout in that band, and the design now closes both.
 
-The tree's rail vlog feeds its level inputs and holds its PMOS wells. It is one more 10 uA unit of the mirror into nine rppd strips of 25 kOhm to avss with a 1 pF cap_cmim on it, so it sits near 2.2 V at every corner, at least 0.33 V above tap63, and the unit's cascode holds avdd off it. The strips and the capacitor return on the tree's own port rail_return, which the top level joins to avss. The mirror's gate line and cascode gate line run over an avdd plate, so they follow avdd and every copy of I_op stays steady in the band. Their wire loads go to avdd for that reason, and the mirror's layout must keep the plate.
+The tree's rail vlog feeds its level inputs and holds its PMOS wells. It is one more 10 uA unit of the mirror into nine rppd strips of 25 kOhm with a 1 pF cap_cmim on it, so it sits near 2.2 V at every corner, at least 0.33 V above tap63, and the unit's cascode holds avdd off it. The strips and the capacitor return on the tree's own port rail_return, which the standby block's foot cut joins to avss once the loop runs. Without I_op, in standby or early in a ramp, a 3 and 9 MOhm divider of rhigh holds vlog at three quarters of avdd. The mirror's gate line and cascode gate line run over an avdd plate, so they follow avdd and every copy of I_op stays steady in the band. Their wire loads go to avdd for that reason, and the mirror's layout must keep the plate.
 
 The buffer's Miller capacitor feeds the source of an NMOS cascode over the output-side input device. The output device's gate then sees only the mirror load and its own source, both on avdd, and its V_SG stays steady when avdd moves. A 16 kOhm and 6.1 pF branch from that gate to avdd damps the inner loop through the capacitor and the cascode, which rang near 7 MHz after a sampling kick without it.
 
@@ -38,7 +40,20 @@ The kick bench stands for the column ADCs' sampling. A 2 pF capacitor, emptied t
 
 ## Start-up detector
 
-The start-up injects into the mirror's input until a copy of I_op, the sense current, passes V_BE/R_th, and then lets go with no latch. The sense current reaches R_th and two diode-connected npn13G2 through an NMOS diode, so the diodes take the current above V_BE/R_th and no base is driven by a current. The detector npn13G2 copies half of that excess under an NMOS cascode whose gate sits on sense, one V_GS above the detector's base, so its collector stays at or above its base and the detector never saturates. A PMOS and an NMOS mirror turn its current into a pull-down on start, the injector's gate, able to sink about 50 uA, so the release rests on that sink alone and not on the pull-up's current or on start's high level. The pull-up is a PMOS with its gate on the detector's base, so its V_SG stays below 3.3 V. In the last whole CI run the detector's collector-base junction stays reversed by 16 to 55 mV while running (row startup_detector_vbc, at most 0.3 V of forward bias), and the loop passes half its current at 1.49 to 1.86 V of supply in the 1 ms ramp (row startup_supply_half_iop, at most 2.2 V). An operating point of the whole circuit at fast_hot, outside CI, put the injector at 12 pA. The macro draws 5.5 to 6.5 uA more than with the saturated detector (model bench, figure idd, at 27 C and 3.3 V against the run before).
+The start-up injects into the mirror's input until a copy of I_op, the sense current, passes V_BE/R_th, and then lets go with no latch. The sense current reaches R_th and two diode-connected npn13G2 through an NMOS diode, so the diodes take the current above V_BE/R_th and no base is driven by a current. The detector npn13G2 copies half of that excess under an NMOS cascode whose gate sits on sense, one V_GS above the detector's base, so its collector stays at or above its base and the detector never saturates. A PMOS and an NMOS mirror turn its current into a pull-down on start, the injector's gate, able to sink about 50 uA, so the release rests on that sink alone and not on the pull-up's current or on start's high level. The pull-up is a 1 MOhm rppd strip from avdd through an NMOS clamp on vlog and an NMOS cut on awake, so it draws nothing in standby and no device of it sees the whole supply. Until the loop runs vlog comes from its divider at three quarters of avdd, so awake opens the cut early in a ramp. In the last whole CI run the detector's collector-base junction stays reversed by 16 to 55 mV while running (row startup_detector_vbc, at most 0.3 V of forward bias), and the loop passes half its current at 1.49 to 1.86 V of supply in the 1 ms ramp (row startup_supply_half_iop, at most 2.2 V). An operating point of the whole circuit at fast_hot, outside CI, put the injector at 12 pA. The macro draws 5.5 to 6.5 uA more than with the saturated detector (model bench, figure idd, at 27 C and 3.3 V against the run before).
+
+## Standby
+
+stby high puts the macro in standby for the sensor's idle frames. okeref_standby clamps the pin to vlog and turns it into sleep, high in standby, and awake, its inverse, both at vlog level, and into their late phases, which follow about 0.7 us behind through an RC of 1 MOhm and 1 pF. Every series cut is an NMOS on awake under an NMOS clamp whose gate is on vlog, so no cut sees the whole supply from gate to drain, and every shunt is an NMOS on sleep.
+
+| Step | Entry (stby rises) | Wake (stby falls) |
+|---|---|---|
+| at once | missing rises through a PMOS on awake, the buffer's hold pulls xmout's gate to avdd, vout is pulled to avss, the current sinks and the injector are shunted, the start-up's pull-up cut opens | the shunts release, the pull-up cut closes and the injector starts the loop as after a ramp |
+| about 0.7 us later | sleep_late pulls vcn to avss, so I_op and every mirror output fall to zero, and awake_late opens the buffer's bias line, which rises towards avdd | vcn and the bias line return, the hold lets go once the bias is there, and vout follows the filter up |
+
+The order matters. A buffer still running as I_op falls follows vout = inp - V_BE(Q_C) up towards inp, since Q_C's current falls with I_op, and the first version drove vout to 1.6 to 1.9 V for 0.2 us at each entry. In standby three currents remain. vlog comes from its divider, 0.3 uA at 3.6 V, since the strip's foot cut follows the start-up detector and opens once the loop has stopped. A quarter of the divider's current, copied into the mirror's input, holds its gate lines about 0.35 V below avdd at fast_hot, where they would float to within 0.15 V of it and put 3.45 V from gate to drain on every cascode whose drain falls to avss. A 2 pF plate from avdd lifts that copy while the supply ramps. The buffer's hold draws about 0.15 uA through a 20 MOhm strip into a diode floor, which keeps xmhold's gate a threshold above avss and within 3.3 V of avdd. The output device's drain sits behind a PMOS switch on missing, and a 2 MOhm pull-up keeps it about 0.4 V above vout whenever the device is off, at a wake or after a ramp, where the first stage holds its gate at avdd while vout starts from avss.
+
+The standby bench (benches/standby.sp) runs two sequences a corner, both from zero supply with a 10 us ramp. Sequence 1 runs, enters standby at 150 us, wakes at 350 us and takes a 2 us standby pulse at 460 us. Sequence 2 holds stby high through the ramp and wakes at 115 us. stby moves with 20 ns edges through 10 kOhm. The step is capped at 0.5 us, with breakpoints every 25 ns for 5 us after each entry and 10 us after each wake and every 10 ns for the first 2 us of a wake, where the loop snaps on. The running value comes from the transient itself, before the entry in sequence 1 and 200 us after the wake in sequence 2. The watch of every HBT's base-emitter voltage and every sg13_hv device's gate-source and gate-drain voltage (benches/hazards.inc) runs through both sequences and both start-up ramps. The planted fault drives the start-up's cut from sleep instead of awake and fails standby_current on sequence 2.
 
 ## Results
 
@@ -119,7 +134,7 @@ The shortest benches of the buffer and the tree (psrr, stability, both start-up 
 
 ## Model
 
-models/okeref.va is a Verilog-A model of the whole macro for chip-level decks, one module `okeref` with the macro's pins in the macro's order, avdd avss trim0..trim5 vout. With t = T - 27 C and c the code read from the trim pins against half the supply, it gives V_out = V_N(t) (1 + gain_shift + slope_shift t) (n_0 + c) / (n_0 + 32) (1 + s_dd (V_DD - 3.3 V)) + V_off(t) + offset_shift, where V_N(t) = vn_0 + vn_1 t + vn_2 t^2 + vn_3 t^3 and V_off(t) = voff_0 + voff_1 t + voff_2 t^2. The level drives vout through r_out in series with l_out, and r_high across l_out stands for the output device's own resistance above the buffer loop's bandwidth, which damps a capacitive load as the transistors do. A noise source filtered by one pole sits in series with the level, ahead of the output impedance. The supply draws idd, and the output falls smoothly to zero below vdd_on. The model is continuous-time only, so OpenVAF compiles it correctly and ngspice runs it in DC, AC, noise and transient analyses.
+models/okeref.va is a Verilog-A model of the whole macro for chip-level decks, one module `okeref` with the macro's pins in the macro's order, avdd avss trim0..trim5 stby vout. With t = T - 27 C and c the code read from the trim pins against half the supply, it gives V_out = V_N(t) (1 + gain_shift + slope_shift t) (n_0 + c) / (n_0 + 32) (1 + s_dd (V_DD - 3.3 V)) + V_off(t) + offset_shift, where V_N(t) = vn_0 + vn_1 t + vn_2 t^2 + vn_3 t^3 and V_off(t) = voff_0 + voff_1 t + voff_2 t^2. The level drives vout through r_out in series with l_out, and r_high across l_out stands for the output device's own resistance above the buffer loop's bandwidth, which damps a capacitive load as the transistors do. A noise source filtered by one pole sits in series with the level, ahead of the output impedance. The supply draws idd, and the output falls smoothly to zero below vdd_on. A state between 1, running, and 0, in standby, follows stby with the time constant tau_fall on entry and tau_rise on a wake, scales the level and moves the supply current between idd and the standby current i_standby (1 + s_standby (V_DD - 3.3 V)). The model is continuous-time only, so OpenVAF compiles it correctly and ngspice runs it in DC, AC, noise and transient analyses.
 
 | Parameters | Units | Meaning |
 |---|---|---|
@@ -130,10 +145,12 @@ models/okeref.va is a Verilog-A model of the whole macro for chip-level decks, o
 | r_out, l_out, r_high | Ohm, H, Ohm | output impedance, r_out in series with l_out, r_high across l_out |
 | noise_white, noise_flicker, noise_pole | V/sqrt(Hz), V/sqrt(Hz) at 1 Hz, Hz | noise densities and the pole they pass through |
 | idd, vdd_on | A, V | supply current, and the supply at which the output reaches half its level |
+| i_standby, s_standby | A, 1/V | current in standby at 3.3 V and its slope with the supply |
+| tau_fall, tau_rise | s | time constants of the output's fall on entry into standby and its rise on a wake |
 | gain_shift, slope_shift, offset_shift | 1, 1/K, V | mismatch draws of gain, slope and offset, instance parameters |
-| bit_width | V | width of each trim pin's threshold |
+| bit_width | V | width of each trim pin's and the stby pin's threshold |
 
-No fitted values are committed. The model bench (benches/model.py, bench model of signoff/okeref.toml) fits them at each corner from block runs through signoff's header and netlist, writes them as a `.model okeref_fit` card in its run folder, and compiles the model there with OpenVAF. A chip-level deck compiles the model with `openvaf models/okeref.va -o build/okeref.osdi`, loads it from a .control block ahead of the circuit holding `pre_osdi build/okeref.osdi`, includes such a card, and places it as `N1 avdd 0 t0 t1 t2 t3 t4 t5 vout okeref_fit`. The command `osdi` in the same place runs only after the circuit is parsed and leaves the model unknown. tests/test_model.py holds the compiled model to these equations.
+No fitted values are committed. The model bench (benches/model.py, bench model of signoff/okeref.toml) fits them at each corner from block runs through signoff's header and netlist, writes them as a `.model okeref_fit` card in its run folder, and compiles the model there with OpenVAF. A chip-level deck compiles the model with `openvaf models/okeref.va -o build/okeref.osdi`, loads it from a .control block ahead of the circuit holding `pre_osdi build/okeref.osdi`, includes such a card, and places it as `N1 avdd 0 t0 t1 t2 t3 t4 t5 stby vout okeref_fit`. The command `osdi` in the same place runs only after the circuit is parsed and leaves the model unknown. tests/test_model.py holds the compiled model to these equations.
 
 | Block run | What it gives |
 |---|---|
@@ -142,8 +159,9 @@ No fitted values are committed. The model bench (benches/model.py, bench model o
 | the core with each device group moved by one sigma, at 85 C and -40 C | the group's change of the level at 27 C and of its slope |
 | buffer with its compensator diode, fed by the core's I_op, with the core's tap32 at its input | its offset against temperature and supply, r_out, l_out and r_high from 10 Hz to 1 MHz, and its four input and load devices' effect |
 | whole circuit at code 32 into 20 pF | .noise from 10 Hz to 100 kHz for the noise parameters, and the impedance at 1 kHz and 100 kHz |
+| whole circuit in standby transients at 3.0, 3.3 and 3.6 V, since the standby state involves every block | the standby current as a line in the supply from 3.0 and 3.6 V, and tau_fall and tau_rise from the entry and the wake at 3.3 V |
 
-The bench then runs the whole circuit with the extracted core at codes 0, the production trim's code and 63, at 3.0, 3.3 and 3.6 V, from -40 to 85 C in 5 C steps, and the model at the same points. model.error_mv is the largest difference of all of them, held to 1 mV by model_agreement. Its own rows hold the model's integrated noise within 10% of the whole circuit's .noise (model_noise) and its impedance at 1 kHz and 100 kHz within 20% of the whole circuit's (model_impedance).
+The bench then runs the whole circuit with the extracted core at codes 0, the production trim's code and 63, at 3.0, 3.3 and 3.6 V, from -40 to 85 C in 5 C steps, and the model at the same points. model.error_mv is the largest difference of all of them, held to 1 mV by model_agreement. Its own rows hold the model's integrated noise within 10% of the whole circuit's .noise (model_noise) and its impedance at 1 kHz and 100 kHz within 20% of the whole circuit's (model_impedance). The model's standby current at 3.3 V, which the fit never saw, lies within 20% of the whole circuit's transient (model_standby).
 
 For model_yield the groups are Q_D, the m-group, Q_S, Q_C, R', R'', R_ks, R_main, the ladder, the degeneration strips and the main devices of each mirror branch, and the buffer's input, feedback, load and mirror devices. Each is moved by one sigma of its group's sum from the kit's mismatch figures (10% of area for each npn13G2 instance, r3_cmc's sheet, width and length figures for each rppd, PSP's threshold figure for each MOS), after Table 1 of the paper "Sensitivity of the output voltage of a bandgap voltage reference to its element parameters" (in Russian). 1000 seeded draws of these effects become the model's gain_shift, slope_shift and offset_shift. The code-to-level map is the model's n_0 from the transistor taps with V_off, not the trim formula's 652 with no offset. Each sample goes through the production trim (okeref.trim) at 27 C and 3.3 V with a reading error of 0.3 mV at one sigma on each of its two readings, which stands for a tester's DC meter. model.yield_pct is the share that the procedure accepts whose output then lies within 1.000 V +-2 mV. The bench prints the model's sigma of the untrimmed level next to each group's share, and the row level_untrimmed_sigma gives the transistors' sigma over the 30 samples of the level row.
 
@@ -155,22 +173,24 @@ The second planted circuit fault returns the foot of the vlog rail's strips to b
 |---|---|---|
 | avdd, avss | supply | 3.0 to 3.6 V |
 | trim0..trim5 | input, static | CMOS at avdd levels, trim0 is the LSB, code 63 gives the highest output |
-| vout | output | 1.000 V after trim, load 5 to 50 pF, no DC load |
+| stby | input, static between frames | CMOS at avdd levels, high for standby, may change at any time, during the supply ramp too |
+| vout | output | 1.000 V after trim, load 5 to 50 pF, no DC load, within 50 mV of avss in standby |
 
-The blocks follow the plan with four changes of port. The mirror biases its own cascodes from a resistor in its input branch, so it has no vcp port and okeref_bias only makes the NMOS cascode gate (ports vcn avss). The injector pulls on the mirror input iop, which is also the mirror's gate line, so the mirror has no separate inj port. The mirror and R_ref carry avss for the rppd substrate terminal, and the mirror has two more outputs, sense, that feeds the start-up detector, and vlog, the unit that feeds the tree's rail. The tree takes vlog from the mirror and returns the rail's strips on rail_return, and it has no avdd port, because nothing in it uses the supply. The plan puts the vlog rail into okeref_standby, which is not built yet.
+The blocks follow the plan with these changes of port. The mirror biases its own cascodes from a resistor in its input branch, so it has no vcp port and okeref_bias only makes the NMOS cascode gate. The injector pulls on the mirror input iop, which is also the mirror's gate line, so the mirror has no separate inj port. The mirror and R_ref carry avss for the rppd substrate terminal, and the mirror has more ports: sense, that feeds the start-up detector, vlog, the unit that feeds the tree's rail, and hold, the bias of its gate-line hold in standby. The tree takes vlog from the mirror and returns the rail's strips on rail_return, and it has no avdd port. okeref_standby holds vlog's own source and the strip's foot cut but not the strips, which stay in the tree, and it sends two late phases beside sleep and awake. The start-up takes sleep, awake and vlog and gives running, the detector's release, which closes the strip's foot cut. okeref_bias takes the late phase of sleep, and the buffer takes awake_late for its bias line's cut.
 
 | Cell | Ports | Netlist |
 |---|---|---|
-| okeref | avdd avss trim0..trim5 vout | hand-written, wiring only |
+| okeref | avdd avss trim0..trim5 stby vout | hand-written, wiring only |
 | okeref_cgen | k iop vcn avss | generated by cells/cgen.py, drawn by layout/cgen.py |
-| okeref_mirror | avdd avss iop k rtop comp bias buf sense vlog | hand-written |
-| okeref_bias | vcn avss | hand-written |
-| okeref_startup | avdd avss sense inj | hand-written |
+| okeref_mirror | avdd avss iop k rtop comp bias buf sense vlog sleep hold | hand-written |
+| okeref_bias | vcn sleep avss | hand-written |
+| okeref_startup | avdd avss sense inj sleep awake vlog running | hand-written |
 | okeref_rref | tap0..tap63 bot avss | generated by cells/rref.py, drawn by layout/rref.py |
 | okeref_comp | bot fb vout avss | hand-written, drawn by layout/comp.py |
 | okeref_tree | tap0..tap63 trim0..trim5 sel vlog rail_return avss | generated by cells/tree.py |
 | okeref_filter | sel inp avss | hand-written |
-| okeref_buffer | inp fb vout bias avdd avss | hand-written |
+| okeref_buffer | inp fb vout bias sleep awake awake_late vlog avdd avss | hand-written |
+| okeref_standby | stby vlog sleep awake sleep_late awake_late rail_foot rail_return running hold avdd avss | hand-written |
 
 ## Trim
 

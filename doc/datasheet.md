@@ -1,6 +1,6 @@
 # Okeref datasheet
 
-Okeref is a 1.000 V voltage reference macro for the column ADCs of an image sensor on IHP SG13G2. A compensated npn13G2 current generator makes a current of about 20 uA whose drift cancels that of the rppd resistor, a cascoded PMOS mirror copies it into a string of identical rppd units, a 64:1 tree of transmission gates picks one tap of that string, and a two-stage Miller buffer with cascode compensation drives the output through a compensator diode. The tree's internal rail and the buffer's output stage are referred so that supply ripple at the ADCs' line rate, 10 to 250 kHz, stays off the output. The level is a ratio of resistors times a compensated base-emitter voltage. It is trimmed once, at 27 C and 3.3 V, through six static code pins, and needs no clock and no reference of its own.
+Okeref is a 1.000 V voltage reference macro for the column ADCs of an image sensor on IHP SG13G2. A compensated npn13G2 current generator makes a current of about 20 uA whose drift cancels that of the rppd resistor, a cascoded PMOS mirror copies it into a string of identical rppd units, a 64:1 tree of transmission gates picks one tap of that string, and a two-stage Miller buffer with cascode compensation drives the output through a compensator diode. The tree's internal rail and the buffer's output stage are referred so that supply ripple at the ADCs' line rate, 10 to 250 kHz, stays off the output. The level is a ratio of resistors times a compensated base-emitter voltage. It is trimmed once, at 27 C and 3.3 V, through six static code pins, needs no clock and no reference of its own, and has a standby mode on its stby pin for the sensor's idle frames.
 
 Every figure below comes from one run of `.ci/run` on a clean clone of the project (`signoff run signoff/okeref.toml`, the run that wrote the plots in this folder). Each whole-circuit bench simulates the drawn core (okeref_cgen, okeref_comp, okeref_rref) from its extracted netlist, capacitance only, and the mirror, bias, start-up, tree, filter and buffer from their schematics with estimated wire loads. The column Source says which bench and row made each figure. Nominal devices run at tt, slow_cold (ss, -40 C, 3.0 V, wcs passives and HBTs), fast_hot (ff, 85 C, 3.6 V, bcs), slow_cold_fast_passives (ss, -40 C, 3.0 V, bcs) and sf_cold (sf, -40 C, 3.0 V), and 30 fixed-seed mismatch samples run at each of the first three where the row says so.
 
@@ -11,7 +11,8 @@ Every figure below comes from one run of `.ci/run` on a clean clone of the proje
 | avdd | supply | 3.0 to 3.6 V |
 | avss | ground | 0 V |
 | trim0..trim5 | input, static | avss or avdd, trim0 the LSB, code 63 gives the highest output |
-| vout | output | 1.000 V after trim |
+| stby | input, static between frames | avss to run, avdd for standby, may change at any time, during the supply ramp too |
+| vout | output | 1.000 V after trim, within 50 mV of avss in standby |
 
 ## Operating conditions
 
@@ -22,7 +23,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of the proje
 | load capacitance on vout | 5 | 50 | pF |
 | DC load current on vout | | 0 | uA |
 
-The trim pins are static. Tie each to avss or avdd, or drive it from a register held at those levels. The specification gives vout no DC load and no bench applies one, so vout goes to the gates or the sampling capacitors of the column ADCs.
+The trim pins are static. Tie each to avss or avdd, or drive it from a register held at those levels. The trim code stays applied through standby. The specification gives vout no DC load and no bench applies one, so vout goes to the gates or the sampling capacitors of the column ADCs.
 
 ## Electrical characteristics
 
@@ -64,6 +65,17 @@ The supply rejection rows take vout against a 1 V ripple on avdd. The buffer inp
 | output before trim, sigma | 1000 model samples | 7.04 | 7.06 | 7.08 | mV | model, figure sigma_untrimmed_mv |
 | yield after trim | 1000 model samples within 1.000 V +-2 mV | 100 | 100 | 100 | % | model, row model_yield |
 
+## Standby
+
+stby high stops the reference's current loop and pulls vout to avss, and the macro then draws only the standby current from avdd and its pins. stby low wakes it, and vout returns to its running value. The sequence for an idle frame is this.
+
+1. Hold stby low while the supply ramps, or high if the first frame is idle. Either is safe, and a part powered up in standby stays there at the standby current.
+2. Before an idle frame, after the last conversion of the active frame, raise stby. vout falls to avss within a few microseconds with no peak above its running value.
+3. At least 100 us before the next active frame, lower stby. vout is within 0.1% of its running value 100 us after the wake and never more than 1% above it on the way.
+4. A short standby pulse is harmless. The loop returns to its running point, not to its unstable equilibrium, after a pulse of 2 us.
+
+The trim code needs no rewrite after standby. vout is a reference input, so the ADCs must not convert between the raise of stby and 100 us after its fall.
+
 ## Curves
 
 Each plot names its run in its footnote.
@@ -81,6 +93,8 @@ Each plot names its run in its footnote.
 ![Start-up with a 10 us ramp](plot_startup_10u.png)
 
 ![Start-up with a 1 ms ramp](plot_startup_1m.png)
+
+![Entry into standby, a wake after 200 us and a 2 us standby pulse at every corner](plot_wake.png)
 
 ## Trim procedure
 
