@@ -116,15 +116,16 @@ The three drawn cells are measured from signoff's LVS figure in the same run. Th
 | okeref_cgen | 9,663 | drawn, lvs figure |
 | okeref_comp | 1,835 | drawn, lvs figure |
 | okeref_rref | 6,549 | drawn, lvs figure |
-| okeref_mirror | 9,702 | estimate |
-| okeref_bias | 35 | estimate |
-| okeref_startup | 930 | estimate |
+| okeref_mirror | 9,726 | estimate |
+| okeref_bias | 42 | estimate |
+| okeref_startup | 5,172 | estimate |
 | okeref_tree | 8,528 | estimate |
 | okeref_filter | 30,000 | estimate |
-| okeref_buffer | 44,086 | estimate |
-| macro | about 111,000 | drawn cells and estimates |
+| okeref_buffer | 58,795 | estimate |
+| okeref_standby | 17,602 | estimate |
+| macro | about 148,000 | drawn cells and estimates |
 
-The filter's 20 pF and the buffer's 8.4 pF Miller capacitor, 6.1 pF damping capacitor and two 2 MOhm hold resistors make more than half of the estimate, which lies above the plan's 0.08 mm2. The tree shrank with its divider gone, and the buffer grew with the compensation for the row band. The drawn cells are shown in okeref_cgen.png, okeref_comp.png and okeref_rref.png beside this file.
+The filter's 20 pF and the buffer's 8.4 pF Miller capacitor, 6.1 pF damping capacitor and its hold strips make more than half of the estimate, which lies well above the plan's 0.08 mm2. Standby added about 37,000 um2, most of it in the rhigh strips of 10 to 20 MOhm that keep the standby current under 2 uA (the vlog divider, the buffer's hold and sense strips) and in the 2 pF plate of the gate-line hold. The drawn cells are shown in okeref_cgen.png, okeref_comp.png and okeref_rref.png beside this file.
 
 ## Model
 
