@@ -200,7 +200,7 @@ The first standby circuit followed the plan's switches and put the vlog rail's s
 The buffer's output device in standby and at a wake
 ---------------------------------------------------
 
-With vout pulled to avss in standby, xmout's drain followed vout and its gate sat at avdd. An NMOS cut on awake in the output let the drain fall with vout at a wake, a PMOS switch with its well on its source let it leak down to 0.1 V, and a switch that waited for the hold to let go left the same 3.43 to 3.50 V after it, since the first stage rails xmout's gate to avdd while vout starts from avss. A switch with its well on avdd kept the drain near 0.7 V by the body effect, a PMOS copy of the first stage's load into the drain kept it up, and a PMOS from xmout's gate to the drain limited the gate's rail, but each of those three left the operating point from nothing failing at ss, -40 C, in the psrr and level decks. A 2 MOhm rppd from avdd to xmout's drain keeps about 1 uA in the switch, so the drain stays about 0.4 V above vout whenever xmout is off, and the largest gate-drain voltage at fast_hot fell to 3.26 to 3.28 V.
+With vout pulled to avss in standby, xmout's drain followed vout and its gate sat at avdd. An NMOS cut on awake in the output let the drain fall with vout at a wake, a PMOS switch with its well on its source let it leak down to 0.1 V, and a switch that waited for the hold to let go left the same 3.43 to 3.50 V after it, since the first stage rails xmout's gate to avdd while vout starts from avss. A switch with its well on avdd kept the drain near 0.7 V by the body effect, a PMOS copy of the first stage's load into the drain kept it up, and a PMOS from xmout's gate to the drain limited the gate's rail, but each of those three left the operating point from nothing failing at ss, -40 C, in the psrr and level decks. A 2 MOhm rppd from avdd to xmout's drain keeps about 1 uA in the switch, so the drain stays about 0.4 V above vout whenever xmout is off, and the largest gate-drain voltage at fast_hot fell to 3.23 V on entry and 3.28 V in the ramp with stby high (last whole CI run).
 
 Entry into standby drove vout up
 --------------------------------
@@ -220,4 +220,4 @@ The cut that opens the buffer's bias line in standby sits under a clamp whose ga
 A fast ramp starts the loop after it ends
 -----------------------------------------
 
-vlog comes from a 3 and 9 MOhm divider until the strip joins it, and the tree's wells and junctions put a few picofarads on it, so in the 10 us ramp vlog and awake lag the supply and the loop starts a few microseconds after the ramp ends, where the bias line then steps up and kicked vout through the Miller capacitor to 7.2% above its final value at slow_cold. An NMOS from vout to avss with its gate on missing holds vout down until the bias is there, and the 10 us ramp now settles with no peak above its final value. The 1 ms ramp still passes half of I_op at 1.4 to 1.8 V of supply.
+vlog comes from a 3 and 9 MOhm divider until the strip joins it, and the tree's wells and junctions put a few picofarads on it, so in the 10 us ramp vlog and awake lag the supply and the loop starts a few microseconds after the ramp ends, where the bias line then steps up and kicked vout through the Miller capacitor to 7.2% above its final value at slow_cold. An NMOS from vout to avss with its gate on missing holds vout down until the bias is there, and the 10 us ramp at slow_cold now stays below its final value, settled within 0.11% 50 us after the ramp against the 1% of the row. The 1 ms ramp still passes half of I_op at 1.35 to 1.82 V of supply (last whole CI run).

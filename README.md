@@ -29,14 +29,14 @@ The buffer's Miller capacitor feeds the source of an NMOS cascode over the outpu
 
 | Supply rejection (psrr bench, extracted core) | 1 kHz | 10 kHz | 100 kHz | 250 kHz |
 |---|---|---|---|---|
-| rejection at vout, worst of five corners | 83.1 dB | 63.8 dB | 52.8 dB | 41.5 dB |
-| ripple at the buffer input inp, worst of five corners | -85.7 dB | -66.8 dB | -57.2 dB | -56.5 dB |
+| rejection at vout, worst of five corners | 80.1 dB | 60.9 dB | 51.3 dB | 41.5 dB |
+| ripple at the buffer input inp, worst of five corners | -81.7 dB | -62.9 dB | -51.8 dB | -52.4 dB |
 | rejection at vout before this design, tt | 57.0 dB | 37.3 dB | 20.9 dB | not taken |
 | ripple at inp before this design, tt | -66.4 dB | -46.9 dB | -40.1 dB | not taken |
 
-The figures come from the last whole CI run, and the two rows before this design from the psrr bench at tt on the circuit with vlog at 0.8 of avdd and the Miller capacitor on the output device's gate. The psrr bench prints inp beside vout from its one sweep, and the rows psrr_10k, psrr_100k and psrr_250k hold vout to at least 40 dB at every corner up to the top of the row band. Above 100 kHz the rejection at vout falls about 35 dB a decade while inp stays near -57 dB, so the buffer's loop sets it there. It is least at slow_cold (41.5 dB), and at the crossing ss, 85 C, 3.0 V with wcs passives it is 40.04 dB (doc/crossings.rst).
+The figures come from the last whole CI run, and the two rows before this design from the psrr bench at tt on the circuit with vlog at 0.8 of avdd and the Miller capacitor on the output device's gate. The psrr bench prints inp beside vout from its one sweep, and the rows psrr_10k, psrr_100k and psrr_250k hold vout to at least 40 dB at every corner up to the top of the row band. Above 100 kHz the rejection at vout falls about 35 dB a decade while inp stays near -52 to -55 dB, so the buffer's loop sets it there. The standby circuits took 1.5 to 3 dB off the worst figures from 1 to 100 kHz and nothing at 250 kHz. A 9 MOhm standby source for vlog in place of the 3 MOhm one gave back about 1.4 dB at 1 and 10 kHz at slow_cold in a scratch run and cost 0.2 dB at 250 kHz, so it is not taken. It is least at slow_cold (41.5 dB), and at the crossing ss, 85 C, 3.0 V with wcs passives it is 40.04 dB (doc/crossings.rst).
 
-The kick bench stands for the column ADCs' sampling. A 2 pF capacitor, emptied to avss between lines, connects to vout through an sg13_hv transmission gate for 1 us every 5 us, with 3 ns edges, at 20 and 50 pF. In the last whole CI run (extracted core, the buffer schematic), from the fourth line on, vout is back within 0.00015% (1.5 uV) of its running value 2 us after each connection, against the 0.1% of the row kick_settle, after a dip of 76.6 to 77.9 mV into 20 pF and 35.3 to 35.6 mV into 50 pF.
+The kick bench stands for the column ADCs' sampling. A 2 pF capacitor, emptied to avss between lines, connects to vout through an sg13_hv transmission gate for 1 us every 5 us, with 3 ns edges, at 20 and 50 pF. In the last whole CI run (extracted core, the buffer schematic), from the fourth line on, vout is back within 0.00018% (1.8 uV) of its running value 2 us after each connection, against the 0.1% of the row kick_settle, after a dip of 76.0 to 77.0 mV into 20 pF and 35.1 to 35.4 mV into 50 pF.
 
 ## Start-up detector
 
@@ -51,26 +51,26 @@ stby high puts the macro in standby for the sensor's idle frames. okeref_standby
 | at once | missing rises through a PMOS on awake, the buffer's hold pulls xmout's gate to avdd, vout is pulled to avss, the current sinks and the injector are shunted, the start-up's pull-up cut opens | the shunts release, the pull-up cut closes and the injector starts the loop as after a ramp |
 | about 0.7 us later | sleep_late pulls vcn to avss, so I_op and every mirror output fall to zero, and awake_late opens the buffer's bias line, which rises towards avdd | vcn and the bias line return, the hold lets go once the bias is there, and vout follows the filter up |
 
-The order matters. A buffer still running as I_op falls follows vout = inp - V_BE(Q_C) up towards inp, since Q_C's current falls with I_op, and the first version drove vout to 1.6 to 1.9 V for 0.2 us at each entry. In standby three currents remain. vlog comes from its divider, 0.3 uA at 3.6 V, since the strip's foot cut follows the start-up detector and opens once the loop has stopped. A quarter of the divider's current, copied into the mirror's input, holds its gate lines about 0.35 V below avdd at fast_hot, where they would float to within 0.15 V of it and put 3.45 V from gate to drain on every cascode whose drain falls to avss. A 2 pF plate from avdd lifts that copy while the supply ramps. The buffer's hold draws about 0.15 uA through a 20 MOhm strip into a diode floor, which keeps xmhold's gate a threshold above avss and within 3.3 V of avdd. The output device's drain sits behind a PMOS switch on missing, and a 2 MOhm pull-up keeps it about 0.4 V above vout whenever the device is off, at a wake or after a ramp, where the first stage holds its gate at avdd while vout starts from avss.
+The order matters. A buffer still running as I_op falls follows vout = inp - V_BE(Q_C) up towards inp, since Q_C's current falls with I_op, and the first version drove vout to 1.6 to 1.9 V for 0.2 us at each entry. In standby three currents remain. vlog comes from its divider, 0.3 uA at 3.6 V, since the strip's foot cut follows the start-up detector and opens once the loop has stopped. A quarter of the divider's current, copied into the mirror's input, holds its gate lines about 0.4 V below avdd at fast_hot, where they would float to within 0.15 V of it and put 3.45 V from gate to drain on every cascode whose drain falls to avss. A 2 pF plate from avdd lifts that copy while the supply ramps. The buffer's hold draws about 0.15 uA through a 20 MOhm strip into a diode floor, which keeps xmhold's gate a threshold above avss and within 3.3 V of avdd. The output device's drain sits behind a PMOS switch on missing, and a 2 MOhm pull-up keeps it about 0.4 V above vout whenever the device is off, at a wake or after a ramp, where the first stage holds its gate at avdd while vout starts from avss.
 
 The standby bench (benches/standby.sp) runs two sequences a corner, both from zero supply with a 10 us ramp. Sequence 1 runs, enters standby at 150 us, wakes at 350 us and takes a 2 us standby pulse at 460 us. Sequence 2 holds stby high through the ramp and wakes at 115 us. stby moves with 20 ns edges through 10 kOhm. The step is capped at 0.5 us, with breakpoints every 25 ns for 5 us after each entry and 10 us after each wake and every 10 ns for the first 2 us of a wake, where the loop snaps on. The running value comes from the transient itself, before the entry in sequence 1 and 200 us after the wake in sequence 2. The watch of every HBT's base-emitter voltage and every sg13_hv device's gate-source and gate-drain voltage (benches/hazards.inc) runs through both sequences and both start-up ramps. The planted fault drives the start-up's cut from sleep instead of awake and fails standby_current on sequence 2.
 
 ## Results
 
-Every figure below comes from the last whole run of `.ci/run` on a clean clone (`signoff run` on the four configurations in signoff/, 22.1 minutes on 8 cores with signoff on four of them), where all four ended in SIGNOFF PASS. okeref_cgen, okeref_comp and okeref_rref are drawn, and every bench of the whole reference simulates their extracted netlists (capacitance only), while the mirror, bias, start-up, tree, filter and buffer stay schematic with estimated wire loads. signoff prints such rows as "met on the schematic", because six blocks have no layout. The level and tc rows draw 30 fixed-seed mismatch samples at each of tt, slow_cold and fast_hot, and every other row runs at those three corners and at two corners of the project's own, slow_cold_fast_passives (ss transistors with bcs passives, -40 C, 3.0 V) and sf_cold (sf transistors, -40 C, 3.0 V). The model rows compare the fitted Verilog-A model with the whole transistor circuit at each corner.
+Every figure below comes from the last whole run of `.ci/run` on a clean clone (`signoff run` on the four configurations in signoff/, 43.8 minutes on 8 cores with signoff on four of them), where all four ended in SIGNOFF PASS. okeref_cgen, okeref_comp and okeref_rref are drawn, and every bench of the whole reference simulates their extracted netlists (capacitance only), while the mirror, bias, start-up, tree, filter, buffer and standby block stay schematic with estimated wire loads. signoff prints such rows as "met on the schematic", because seven blocks have no layout. The level and tc rows draw 30 fixed-seed mismatch samples at each of tt, slow_cold and fast_hot, and every other row runs at those three corners and at two corners of the project's own, slow_cold_fast_passives (ss transistors with bcs passives, -40 C, 3.0 V) and sf_cold (sf transistors, -40 C, 3.0 V). The model rows compare the fitted Verilog-A model with the whole transistor circuit at each corner.
 
 | Row | Limit | Worst | Where | Range over corners and samples |
 |---|---|---|---|---|
 | function_tt, trimmed level, nominal devices | 1.000 V +-2 mV | 0.99967 V | tt | |
 | function, trimmed level, nominal devices | 1.000 V +-2 mV | 0.99955 V | slow_cold | 0.99955 to 1.0003 V |
-| level, every mismatch sample | 1.000 V +-2 mV | 1.0007 V | tt, sample 26 | 0.99931 to 1.0007 V |
-| tc, box method after trim, every sample (extracted) | at most 100 ppm/C | 59.8 ppm/C | slow_cold, sample 14 | 3.2 to 59.8 ppm/C |
+| level, every mismatch sample | 1.000 V +-2 mV | 0.99933 V | slow_cold, sample 12 | 0.99933 to 1.0007 V |
+| tc, box method after trim, every sample (extracted) | at most 100 ppm/C | 65.5 ppm/C | slow_cold, sample 27 | 3.0 to 65.5 ppm/C |
 | tc_nominal, nominal devices (stretch, extracted) | at most 25 ppm/C | 16.8 ppm/C | slow_cold | 4.7 to 16.8 ppm/C |
 | noise, 10 Hz to 100 kHz into 20 pF (extracted) | at most 60 uVrms | 37.3 uVrms | fast_hot | 29.0 to 37.3 uVrms |
-| psrr at 1 kHz (extracted) | at least 45 dB | 83.1 dB | slow_cold | 83.1 to 85.5 dB |
-| phase_margin, 5 to 50 pF | at least 50 deg | 65.7 deg | fast_hot, 50 pF | 65.7 to 86.4 deg |
-| startup, 10 us and 1 ms ramps | within 1% after 50 us | 0.019% | slow_cold, 10 us | 0.00005 to 0.019% |
-| supply_current | at most 300 uA | 216.4 uA | tt | |
+| psrr at 1 kHz (extracted) | at least 45 dB | 80.1 dB | fast_hot | 80.1 to 81.7 dB |
+| phase_margin, 5 to 50 pF | at least 50 deg | 65.2 deg | fast_hot, 50 pF | 65.2 to 86.2 deg |
+| startup, 10 us and 1 ms ramps | within 1% after 50 us | 0.113% | slow_cold, 10 us | 0 to 0.113% |
+| supply_current | at most 300 uA | 215.7 uA | tt | |
 | trim_step | at most 1.5 mV | 1.462 mV | slow_cold | 1.449 to 1.462 mV |
 | trim_down | at least 45 mV | 45.64 mV | fast_hot | 45.64 to 46.06 mV |
 | trim_up | at least 45 mV | 45.64 mV | fast_hot | 45.64 to 46.07 mV |
@@ -81,26 +81,37 @@ The project's own rows add these.
 
 | Row | Limit | Worst | Where | Range |
 |---|---|---|---|---|
-| psrr_10k, supply rejection at 10 kHz (extracted) | at least 40 dB | 63.8 dB | slow_cold | 63.8 to 66.1 dB |
-| psrr_100k, supply rejection at 100 kHz (extracted) | at least 40 dB | 52.8 dB | slow_cold | 52.8 to 53.9 dB |
-| psrr_250k, supply rejection at 250 kHz (extracted) | at least 40 dB | 41.5 dB | slow_cold | 41.5 to 46.8 dB |
-| kick_settle, 2 us after each sampling kick, 20 and 50 pF | within 0.1% | 0.00015% | fast_hot, 50 pF | 0 to 0.00015% |
-| tc_kink, largest distance of a sweep point from the line through its neighbours (extracted) | at most 10 uV | 4.91 uV | slow_cold, sample 4 | 4.58 to 4.91 uV |
+| psrr_10k, supply rejection at 10 kHz (extracted) | at least 40 dB | 60.9 dB | slow_cold | 60.9 to 62.2 dB |
+| psrr_100k, supply rejection at 100 kHz (extracted) | at least 40 dB | 51.3 dB | fast_hot | 51.3 to 52.9 dB |
+| psrr_250k, supply rejection at 250 kHz (extracted) | at least 40 dB | 41.5 dB | slow_cold | 41.5 to 48.5 dB |
+| kick_settle, 2 us after each sampling kick, 20 and 50 pF | within 0.1% | 0.00018% | fast_hot, 50 pF | 0.00004 to 0.00018% |
+| tc_kink, largest distance of a sweep point from the line through its neighbours (extracted) | at most 10 uV | 4.89 uV | fast_hot, sample 15 | 4.53 to 4.89 uV |
 | tc_sf, box method at sf transistors and 3.0 V, nominal devices | at most 100 ppm/C | 4.7 ppm/C | sf_cold | |
-| startup_slow_hot, 1 ms ramp at ss, 85 C, 3.0 V, wcs | within 1% after 50 us | 0.0003% | slow_cold at 85 C | |
-| startup_fast_cold, 1 ms ramp at ff, -40 C, 3.6 V, bcs | within 1% after 50 us | 0.00002% | fast_hot at -40 C | |
-| startup_sf_cold_high, 1 ms ramp at sf, -40 C, 3.6 V | within 1% after 50 us | 0.00008% | sf_cold at 3.6 V | |
+| startup_slow_hot, 1 ms ramp at ss, 85 C, 3.0 V, wcs | within 1% after 50 us | 0.0002% | slow_cold at 85 C | |
+| startup_fast_cold, 1 ms ramp at ff, -40 C, 3.6 V, bcs | within 1% after 50 us | 0.00006% | fast_hot at -40 C | |
+| startup_sf_cold_high, 1 ms ramp at sf, -40 C, 3.6 V | within 1% after 50 us | 0.00013% | sf_cold at 3.6 V | |
 | startup_detector_vbc, the detector's forward V_BC while running, both ramps | at most 0.3 V | -0.016 V | fast_hot | -0.055 to -0.016 V |
-| startup_supply_half_iop, supply at half I_op in the 1 ms ramp | at most 2.2 V | 1.86 V | slow_cold_fast_passives | 1.49 to 1.86 V |
+| startup_supply_half_iop, supply at half I_op in the 1 ms ramp | at most 2.2 V | 1.82 V | slow_cold_fast_passives | 1.35 to 1.82 V |
 | model_agreement_tt, the model's comparison at the typical corner | at most 1 mV | 0.017 mV | tt | |
-| phase_margin_heavy_load, buffer loop into 50 pF at the typical corner | at least 50 deg | 70.1 deg | tt | |
-| model_noise, model's integrated noise against the whole circuit's | within 10% | 1.70% | slow_cold_fast_passives | 1.24 to 1.70% |
-| model_impedance, model's impedance at 1 kHz and 100 kHz against the whole circuit's | within 20% | 1.96% | slow_cold_fast_passives | 1.69 to 1.96% |
-| level_untrimmed_sigma, output at code 32 before trim, 30 samples | at most 15 mV | 7.14 mV | slow_cold | 7.08 to 7.14 mV |
+| phase_margin_heavy_load, buffer loop into 50 pF at the typical corner | at least 50 deg | 69.6 deg | tt | |
+| model_noise, model's integrated noise against the whole circuit's | within 10% | 1.71% | slow_cold_fast_passives | 1.25 to 1.71% |
+| model_impedance, model's impedance at 1 kHz and 100 kHz against the whole circuit's | within 20% | 1.97% | fast_hot | 1.58 to 1.97% |
+| level_untrimmed_sigma, output at code 32 before trim, 30 samples | at most 15 mV | 7.41 mV | slow_cold | 7.33 to 7.41 mV |
+| standby_current, 100 us into standby after a ramp with stby high | at most 2 uA | 1.49 uA | fast_hot | 0.56 to 1.49 uA |
+| standby_current_entry, 100 us after entry from the running state | at most 2 uA | 1.49 uA | fast_hot | 0.42 to 1.49 uA |
+| standby_outputs, vout over the last 50 us of standby | at most 50 mV | 0.52 mV | slow_cold_fast_passives, sequence 2 | |
+| wake_settle, 100 us after each wake | within 0.1% | 0.0001% | slow_cold, sequence 2 | 0 to 0.0001% |
+| wake_peak, within 100 us of each wake, above the running value | at most 1% | 0.00009% | tt, sequence 1 | -0.0001 to 0.00009% |
+| iop_wake, I_op 100 us after each wake | 20 uA +-20% | 18.3 uA | slow_cold | 18.3 to 21.7 uA |
+| standby_vbe, most negative V_BE through both sequences | at least -0.8 V | -0.018 V | slow_cold | |
+| standby_vgs, largest sg13_hv V_GS through both sequences | at most 3.3 V | 3.14 V | fast_hot | 2.77 to 3.14 V |
+| standby_vgd, largest sg13_hv V_GD through both sequences | at most 3.3 V | 3.295 V | tt, sequence 2 | 2.93 to 3.295 V |
+| startup_vgd, largest sg13_hv V_GD during both ramps | at most 3.3 V | 3.22 V | fast_hot, 10 us | 2.16 to 3.22 V |
+| model_standby, the model's idle current at 3.3 V against the whole circuit's | within 20% | 0.56% | slow_cold | 0.10 to 0.56% |
 
-The model's own sigma of the untrimmed level, from its 1000 samples, is 7.04 to 7.08 mV at the five corners, against the transistors' 7.08 to 7.14 mV over the 30 samples of the level row. That row read 6.58 to 6.63 mV before the start-up detector changed. The new cell's devices come before okeref_rref, okeref_comp, the tree and the buffer in the netlist, so each sample's mismatch draw of those blocks changed while the draw of the mirror and the generator stayed (the first three samples at tt kept I_op at 19.5181, 19.7396 and 19.8019 uA, and their untrimmed output moved by -2.9, -0.2 and +0.3 mV), and the tc row's worst sample moved with it from 58.7 to 59.8 ppm/C. Q_D gives 6.1 mV of it, the m-group 2.3 mV, and every other group less than 1.6 mV (model bench, sigma_GROUP_mv). The other project rows hold I_op within 20 uA +-20% wherever a figure is taken (17.9 to 21.8 uA seen), so no figure comes from the zero or the unstable equilibrium of the self-biased loop. The output never rises more than 5% above its final value during either ramp (worst 0.059% above, slow_cold, 1 ms), every HBT's base-emitter voltage stays above -0.8 V (worst -0.0005 V) and every sg13_hv gate-source voltage below 3.3 V (worst 2.99 V, the start-up's pull-up at fast_hot), and the trim bench proves that every code lands on its own tap. The level and tc benches print the aid each operating point needed. In that run every operating point converged in gmin stepping and none needed source stepping. No temperature sweep of the tc bench needed its cold start, and the model bench's whole-circuit sweep at sf_cold failed at its hot start at one of its three codes and ran once more from the cold end (aid_cold_start, doc/failures.rst). No other analysis is repeated.
+The model's own sigma of the untrimmed level, from its 1000 samples, is 7.04 to 7.08 mV at the five corners, against the transistors' 7.33 to 7.41 mV over the 30 samples of the level row. That row read 7.08 to 7.14 mV before standby. The new devices of the mirror, start-up and buffer come before okeref_rref, okeref_comp, the tree and the buffer's pair in the netlist, so each sample's mismatch draw of those blocks changed, and the tc row's worst sample moved with it from 59.8 to 65.5 ppm/C. The other project rows hold I_op within 20 uA +-20% wherever a figure is taken (17.8 to 21.8 uA seen), so no figure comes from the zero or the unstable equilibrium of the self-biased loop. The output never rises more than 5% above its final value during either ramp (worst 0.058% above, slow_cold, 1 ms), every HBT's base-emitter voltage stays above -0.8 V (worst -0.018 V) and every sg13_hv gate-source voltage below 3.3 V (worst 3.14 V in standby at fast_hot), and the trim bench proves that every code lands on its own tap. The largest gate-drain voltage, watched since standby, is 3.295 V at tt in the ramp with stby high, 5 mV under its limit, and it passes 3.3 V at five crossings at 3.6 V (doc/crossings.rst, signoff/pending). The level and tc benches print the aid each operating point needed. In that run every operating point converged in gmin stepping and none needed source stepping. At slow_cold, sample 12, the level bench's point failed at the options' gmin factor of 3 and at 10 and passed at 2, and the tc bench's passed at 10 (aid_retry). The tc bench's sweep at sf_cold and the model bench's whole-circuit sweeps at sf_cold failed at their hot start and ran once more from the cold end (aid_cold_start, doc/failures.rst). No other analysis is repeated.
 
-Every DC analysis solves at reltol 1e-6, the kick transient and the 10 us ramp at 1e-4 with KLU, and the 1 ms ramp at 1e-5 with KLU, where 1e-4 stopped at the loop's snap at one corner (doc/failures.rst). tc_kink shows what that buys. At 1e-4 the temperature sweep carried steps of about 50 uV between neighbouring points, whose place moved from run to run, and at 1e-6 the largest distance is the curve's own curvature near 85 C, below 5 uV.
+Every DC analysis solves at reltol 1e-6 with dynamic gmin stepping by a factor of 3, the kick transient, the standby sequences and the 10 us ramp at 1e-4 with KLU, and the 1 ms ramp at 1e-5 with KLU, where 1e-4 stopped at the loop's snap at one corner (doc/failures.rst). tc_kink shows what that buys. At 1e-4 the temperature sweep carried steps of about 50 uV between neighbouring points, whose place moved from run to run, and at 1e-6 the largest distance is the curve's own curvature near 85 C, below 5 uV.
 
 doc/datasheet.md gives the macro's characteristics for integration, with the curves of that run.
 
@@ -126,7 +137,7 @@ Each layout script checks what a capacitance-only extraction can't show and writ
 
 Q_D and the m-group, R', R'' and R_ks, and Q_S and Q_C each share one centroid exactly. R_main's centroid lies 0.64 um from the ladder's, which no ratio needs. The whole-reference benches simulate okeref_cgen and okeref_comp from Magic's netlist with the schematic's selft=0 added to every npn13G2 (`make extracted`, layout/selfheating.py), because the HBT thermal nodes stalled the operating points (doc/failures.rst).
 
-Three planted faults were caught in that run. A Miller capacitor a tenth of its size in the buffer fails phase_margin_heavy_load, the stability bench into 50 pF at tt (25.5 deg), the vlog rail's strips returned to bot instead of avss fail model_agreement_tt, the model's comparison with the whole circuit at tt (13.03 mV), and one R_main unit strapped across in layout/rref.py stops that script's count, which LVS can't see. Each circuit fault reruns one run of its bench.
+Four planted faults were caught in that run. A Miller capacitor a tenth of its size in the buffer fails phase_margin_heavy_load, the stability bench into 50 pF at tt (25.3 deg), the vlog rail's strip returned to bot instead of its foot cut to avss fails model_agreement_tt, the model's comparison with the whole circuit at tt (12.73 mV), the start-up's cut driven from sleep instead of awake fails standby_current on the ramp with stby high at every corner (3.64 to 5.51 uA), and one R_main unit strapped across in layout/rref.py stops that script's count, which LVS can't see. Each circuit fault reruns one run of its bench at a corner, five for the standby fault.
 
 ## Crossings
 
@@ -215,7 +226,7 @@ Exits 3 and 4 each print one line on standard error. Python keeps 1 for a crash 
 
 ## Set-up
 
-The project needs ngspice 45, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk) with its KLayout PCells, KLayout, Magic and Netgen, Python 3 with pytest and the klayout module, GNU make, and `signoff`, the project's sign-off tool, which is required. It runs every bench at the corners, draws the mismatch samples, runs DRC, LVS and extraction on the drawn cells and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. In the last whole run all four configurations ended in SIGNOFF PASS. signoff/pending holds no failing row of signoff, only the parts not built yet (standby, the 0.6 V output, the layout of the other blocks), the open crossing and CI's cost above its budget, and CI prints it.
+The project needs ngspice 45, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk) with its KLayout PCells, KLayout, Magic and Netgen, Python 3 with pytest and the klayout module, GNU make, and `signoff`, the project's sign-off tool, which is required. It runs every bench at the corners, draws the mismatch samples, runs DRC, LVS and extraction on the drawn cells and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. In the last whole run all four configurations ended in SIGNOFF PASS. signoff/pending holds no failing row of signoff, only the parts not built yet (the 0.6 V output, the layout of the other blocks), the open crossings, the crossings not yet run again on the standby circuits and CI's cost above its budget, and CI prints it.
 
 ```
 make            # the drawn cells, their extracted netlists, then the trimmed level at tt with nominal devices
@@ -228,24 +239,24 @@ make test       # layout, extraction, pytest, then signoff run on every configur
 
 `.ci/run` installs what the tests use (matplotlib too, for the plots), runs `make` once as a new user would, calls `make test`, and prints its wall time and the processor time of everything it ran, the package installs included, with the host's processor and core count. `make` alone took about 25 s on an idle machine, 12 s for the layouts and their extraction and 11 s for the level.
 
-CI's cost is counted in yardsticks, its core-seconds divided by the CPU seconds of a fixed SG13G2 workload (the yardstick, the least of three runs of a deck of inverters, an npn13G2 mirror and an rppd string) on the same host, idle, because hosts differ in speed by more than two to one. The last whole run on a clean clone took 22.1 minutes on an 8-core AMD EPYC host and 80.3 core-minutes (4819 core-seconds) by its own line, with signoff on four cores at a time. The yardstick read 3.91 to 4.41 s on that host when idle, and the least is taken, so the run cost about 1230 yardsticks. The same circuit with signoff on all eight cores took 14.8 minutes and 93.2 core-minutes (5593 core-seconds, about 1430 yardsticks). The plan asks for at most 700 before standby and the 0.6 V output and 1000 with them, and this run misses both, so signoff/pending lists it. The last whole run before these changes, on a host of the same kind, took 22.0 minutes and 127.3 core-minutes, with no yardstick read. The benches of signoff/okeref.toml took, in core-minutes of run time summed over their runs from the times of each run folder's files, and in yardsticks at 3.91 s:
+CI's cost is counted in yardsticks, its core-seconds divided by the CPU seconds of a fixed SG13G2 workload (the yardstick, the least of three runs of a deck of inverters, an npn13G2 mirror and an rppd string) on the same host, idle, because hosts differ in speed by more than two to one. The last whole run on a clean clone took 43.8 minutes on an 8-core AMD EPYC host and 161.4 core-minutes (9684 core-seconds) by its own line, with signoff on four cores at a time. The yardstick read 5.50 and 5.45 s on that host right after the run, against 3.91 to 4.41 s on the same host before standby, and the least is taken, so the run cost about 1777 yardsticks. The run before standby cost 80.3 core-minutes, about 1230 yardsticks at that day's 3.91 s. The plan asks for at most 1000 with the modes, and the issue that brought standby asks for under 150 core-minutes, and this run misses both, so signoff/pending lists it. The benches of signoff/okeref.toml took, in core-minutes of run time summed over their runs from the times of each run folder's files, and in yardsticks at 5.45 s:
 
 | Bench | Runs | Core-minutes | Yardsticks |
 |---|---|---|---|
-| tc | 95 | 20.2 | 311 |
-| model | 5 | 14.2 | 218 |
-| level | 95 | 12.5 | 192 |
-| start-up | 14 | 10.3 | 159 |
-| kick | 10 | 7.3 | 111 |
-| trim | 5, of 64 codes each | 4.1 | 63 |
-| stability | 15 | 2.4 | 37 |
-| noise | 5 | 1.1 | 18 |
-| psrr | 5 | 0.4 | 6 |
-| the two circuit faults | 2 | 1.7 | 27 |
+| tc | 95 | 34.9 | 385 |
+| level | 95 | 27.9 | 307 |
+| model | 5 | 22.2 | 244 |
+| standby | 10 | 16.0 | 176 |
+| start-up | 14 | 15.5 | 170 |
+| model_standby | 5 | 10.4 | 114 |
+| kick | 10 | 8.3 | 92 |
+| stability | 15 | 5.6 | 62 |
+| noise | 5 | 3.1 | 34 |
+| trim | 5, of 64 codes each | 3.1 | 34 |
+| psrr | 5 | 0.8 | 9 |
+| the three circuit faults | 7 | 8.8 | 97 |
 
-The level and tc benches hold 44% of it. Their rows draw 30 samples at three corners, 190 runs, and each run solves two operating points of the whole reference from nothing, about 1300 Newton iterations of gmin stepping each, because a DC analysis in ngspice always starts from nothing and a code change can't be solved from the previous code (doc/failures.rst). Ways to make that point cheaper were tried and are recorded in doc/failures.rst (ngspice's stepping settings, nodesets, ties of vlog and the mirror's gate line released at a second point, and a transient operating point), and none held at every corner. The runs also share the host. With 16 samples of the level bench at tt, eight at a time took 167 core-seconds, four at a time 146 and two at a time 136, so signoff now runs on half the host's cores, at least two (Makefile). The changes that brought the cost down are these. The trim bench steps its codes by continuation with a hold on vlog between codes and took 13 to 19 s a corner in that run, against about 4 minutes a corner in the run before, with every figure the same to 0.1 uV, although slow_cold_fast_passives, where the continuation still fails at every code, still takes about 180 s. Each circuit fault reruns one run instead of five model benches or fifteen stability sweeps. The tc bench takes its code from its reading at code 32 without solving the verify again, which is the level bench's figure. The AC and transient decks read I_op from their own analysis's operating point instead of an extra one, and the AC decks solve with KLU. The 1 ms ramp now solves at reltol 1e-5, which costs about half again as much a run as 1e-4 did (67 against 46 s for the ramp at slow_cold_fast_passives in a copy of the deck), to pass the loop's snap at every corner (doc/failures.rst).
-
-The two planted circuit faults took 1.7 core-minutes, one stability run at tt into 50 pF and one model bench at tt, and the three analog configurations about 1.5 minutes together, their DRC about 5 s a cell. The level, tc, trim and model decks, the psrr, stability, start-up and kick decks solve with KLU, and the noise deck without it, since KLU breaks .noise. The temperature sweeps of the tc and model benches start at 85 C, where a first point is about twice as fast to solve as at -40 C.
+The level and tc benches cost about twice what they did before standby. Every operating point from nothing now steps its gmin by a factor of 3 instead of 10, which the standby circuits need at ss and -40 C (doc/failures.rst), and about twice as many steps make each point about twice as long. The standby bench's two sequences a corner and the standby fault's five runs of the shorter sequence add about an eighth, and the model's standby transients, now a bench of their own (model_standby), about a fifteenth. The trim bench steps its codes by continuation with a hold on vlog between codes. Each circuit fault reruns one run of its bench at one corner, five for the standby fault. The AC and transient decks read I_op from their own analysis's operating point, the AC and transient decks solve with KLU, and the noise deck without it, since KLU breaks .noise. The temperature sweeps of the tc and model benches start at 85 C, where a first point is about twice as fast to solve as at -40 C. signoff runs on half the host's cores, at least two (Makefile), since eight runs side by side took about a fifth more processor time each than two did.
 
 ## Documents
 

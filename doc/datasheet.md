@@ -31,37 +31,45 @@ Typical is tt with nominal devices at 27 C and 3.3 V unless a condition says oth
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| output after trim | 27 C, 3.3 V, every sample | 0.99931 | 0.99967 | 1.0007 | V | level, rows function_tt, function, level |
-| output before trim, sigma | code 32, 27 C, 3.3 V, 30 samples a corner | 7.08 | 7.11 | 7.14 | mV | level, row level_untrimmed_sigma |
-| temperature coefficient | box method, -40 to 85 C after trim, every sample | 3.2 | | 59.8 | ppm/C | tc, row tc |
+| output after trim | 27 C, 3.3 V, every sample | 0.99933 | 0.99967 | 1.0007 | V | level, rows function_tt, function, level |
+| output before trim, sigma | code 32, 27 C, 3.3 V, 30 samples a corner | 7.33 | | 7.41 | mV | level, row level_untrimmed_sigma |
+| temperature coefficient | box method, -40 to 85 C after trim, every sample | 3.0 | | 65.5 | ppm/C | tc, row tc |
 | temperature coefficient | nominal devices | 4.7 | 4.7 | 16.8 | ppm/C | tc, rows tc_nominal, tc_sf |
 | output noise | 10 Hz to 100 kHz into 20 pF, code 32 | 29.0 | 33.6 | 37.3 | uVrms | noise, row noise |
-| supply rejection | 1 kHz | 83.1 | 84.8 | 85.5 | dB | psrr, row psrr |
-| supply rejection | 10 kHz | 63.8 | 65.6 | 66.1 | dB | psrr, row psrr_10k |
-| supply rejection | 100 kHz | 52.8 | 53.9 | 53.9 | dB | psrr, row psrr_100k |
-| supply rejection | 250 kHz | 41.5 | 45.1 | 46.8 | dB | psrr, row psrr_250k |
-| buffer phase margin | 5, 20 and 50 pF | 65.7 | 79.3 at 20 pF | 86.4 | deg | stability, row phase_margin |
-| settling after a sampling kick | 2 pF connected once every 5 us, 20 and 50 pF, 2 us after each connection | | 0.00005 | 0.00015 | % | kick, row kick_settle |
-| dip at a sampling kick | 2 pF into 20 pF | 76.6 | 77.8 | 77.9 | mV | kick, figure dip_mv |
-| dip at a sampling kick | 2 pF into 50 pF | 35.3 | 35.6 | 35.6 | mV | kick, figure dip_mv |
-| settling after power-up | 50 us after a 10 us or 1 ms ramp from 0 V | | 0.003 | 0.019 | % of final | startup, row startup |
-| supply at which I_op passes half its final value | 1 ms ramp from 0 V | 1.49 | 1.66 | 1.86 | V | startup, row startup_supply_half_iop |
-| overshoot at power-up | during and after either ramp | | | 0.059 | % of final | startup, row startup_peak |
-| supply current | after start-up, tt only | | 216.4 | | uA | startup, row supply_current |
-| supply current | 27 C, 3.3 V, each corner's process | 199.9 | 216.4 | 236.5 | uA | model, figure idd |
+| supply rejection | 1 kHz | 80.1 | 81.1 | 81.7 | dB | psrr, row psrr |
+| supply rejection | 10 kHz | 60.9 | 61.7 | 62.2 | dB | psrr, row psrr_10k |
+| supply rejection | 100 kHz | 51.3 | 52.8 | 52.9 | dB | psrr, row psrr_100k |
+| supply rejection | 250 kHz | 41.5 | 46.1 | 48.5 | dB | psrr, row psrr_250k |
+| buffer phase margin | 5, 20 and 50 pF | 65.2 | 79.0 at 20 pF | 86.2 | deg | stability, row phase_margin |
+| settling after a sampling kick | 2 pF connected once every 5 us, 20 and 50 pF, 2 us after each connection | | 0.00005 | 0.00018 | % | kick, row kick_settle |
+| dip at a sampling kick | 2 pF into 20 pF | 76.0 | 77.0 | 77.0 | mV | kick, figure dip_mv |
+| dip at a sampling kick | 2 pF into 50 pF | 35.1 | 35.4 | 35.4 | mV | kick, figure dip_mv |
+| settling after power-up | 50 us after a 10 us or 1 ms ramp from 0 V | | 0.009 | 0.113 | % of final | startup, row startup |
+| supply at which I_op passes half its final value | 1 ms ramp from 0 V | 1.35 | 1.58 | 1.82 | V | startup, row startup_supply_half_iop |
+| overshoot at power-up | during and after either ramp | | | 0.058 | % of final | startup, row startup_peak |
+| supply current | after start-up, tt only | | 215.7 | | uA | startup, row supply_current |
+| supply current | 27 C, 3.3 V, each corner's process | 199.3 | 215.7 | 235.9 | uA | model, figure idd |
+| supply current in standby | 100 us into standby after a ramp with stby high, avdd and the pins together | 0.56 | 0.82 | 1.49 | uA | standby, row standby_current |
+| supply current in standby | 100 us after entry from the running state | 0.42 | 0.82 | 1.49 | uA | standby, row standby_current_entry |
+| vout in standby | last 50 us of standby | | 0.1 | 0.52 | mV | standby, row standby_outputs |
+| vout after a wake | 100 us after stby falls, distance from the running value | | | 0.0001 | % | standby, row wake_settle |
+| vout overshoot at a wake | within 100 us of stby falling | | | 0.00009 | % | standby, row wake_peak |
+| vout fall on entry, time constant | from stby rising, each corner at 3.3 V | 0.027 | 0.034 | 0.041 | us | model_standby, figure tau_fall_us |
+| vout rise on a wake, time constant | from stby falling, each corner at 3.3 V | 8.8 | 12.8 | 14.9 | us | model_standby, figure tau_rise_us |
 | trim step | adjacent codes | 1.449 | 1.455 | 1.462 | mV | trim, row trim_step |
 | trim reach below the ladder centre | code 0 | 45.64 | 45.83 | 46.06 | mV | trim, row trim_down |
 | trim reach above the ladder centre | code 63 | 45.64 | 45.83 | 46.07 | mV | trim, row trim_up |
-| output impedance | 1 kHz, code 32, each corner's temperature and supply | 1.18 | 1.78 | 1.96 | Ohm | model, figure zout_transistors_1k_ohm |
-| output impedance | 100 kHz, code 32, each corner's temperature and supply | 111.0 | 166.0 | 166.0 | Ohm | model, figure zout_transistors_100k_ohm |
+| output impedance | 1 kHz, code 32, each corner's temperature and supply | 1.20 | 1.82 | 2.02 | Ohm | model, figure zout_transistors_1k_ohm |
+| output impedance | 100 kHz, code 32, each corner's temperature and supply | 113.2 | 169.7 | 169.7 | Ohm | model, figure zout_transistors_100k_ohm |
 
-The supply rejection rows take vout against a 1 V ripple on avdd. The buffer input carries -85.7, -66.8, -57.2 and -56.5 dB of it at 1, 10, 100 and 250 kHz at worst (psrr bench, figures inp_1k_db, inp_10k_db, inp_100k_db and inp_250k_db), and the curve below shows both. Every figure above is from the transistors. The next ones are from the Verilog-A model, fitted at each corner by the model bench and compared with the whole circuit there.
+The supply rejection rows take vout against a 1 V ripple on avdd. The buffer input carries -81.7, -62.9, -51.8 and -52.4 dB of it at 1, 10, 100 and 250 kHz at worst (psrr bench, figures inp_1k_db, inp_10k_db, inp_100k_db and inp_250k_db), and the curve below shows both. Every figure above is from the transistors. The next ones are from the Verilog-A model, fitted at each corner by the model bench and compared with the whole circuit there.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
 | model against transistors | codes 0, trimmed and 63, 3.0, 3.3 and 3.6 V, -40 to 85 C | 0.016 | 0.017 | 0.018 | mV | model, row model_agreement |
-| model's integrated noise against transistors | as the noise row | 1.24 | 1.49 | 1.70 | % | model, row model_noise |
-| model's impedance against transistors | 1 kHz and 100 kHz | 1.69 | 1.69 | 1.96 | % | model, row model_impedance |
+| model's integrated noise against transistors | as the noise row | 1.25 | 1.49 | 1.71 | % | model, row model_noise |
+| model's impedance against transistors | 1 kHz and 100 kHz | 1.58 | 1.70 | 1.97 | % | model, row model_impedance |
+| model's standby current against transistors | 3.3 V, a supply the fit did not use | 0.10 | 0.14 | 0.56 | % | model_standby, row model_standby |
 | output before trim, sigma | 1000 model samples | 7.04 | 7.06 | 7.08 | mV | model, figure sigma_untrimmed_mv |
 | yield after trim | 1000 model samples within 1.000 V +-2 mV | 100 | 100 | 100 | % | model, row model_yield |
 
@@ -70,7 +78,7 @@ The supply rejection rows take vout against a 1 V ripple on avdd. The buffer inp
 stby high stops the reference's current loop and pulls vout to avss, and the macro then draws only the standby current from avdd and its pins. stby low wakes it, and vout returns to its running value. The sequence for an idle frame is this.
 
 1. Hold stby low while the supply ramps, or high if the first frame is idle. Either is safe, and a part powered up in standby stays there at the standby current.
-2. Before an idle frame, after the last conversion of the active frame, raise stby. vout falls to avss within a few microseconds with no peak above its running value.
+2. Before an idle frame, after the last conversion of the active frame, raise stby. vout falls to avss within about 1 us with no peak above its running value.
 3. At least 100 us before the next active frame, lower stby. vout is within 0.1% of its running value 100 us after the wake and never more than 1% above it on the way.
 4. A short standby pulse is harmless. The loop returns to its running point, not to its unstable equilibrium, after a pulse of 2 us.
 
