@@ -48,12 +48,7 @@ def ladder_offset(codes, levels):
 
 def line_sensitivity(supplies, levels):
     """Relative change of a level per volt of supply, by least squares, against its value at 3.3 V."""
-    v = finite("supplies", supplies)
-    y = finite("levels", levels)
-    if len(v) != len(y) or len(set(v)) < 2:
-        raise FitError("the line sensitivity needs two supplies at least")
-    slope, intercept = np.polyfit(v, y, 1)
-    return float(slope / (slope * REFERENCE_SUPPLY + intercept))
+    return supply_line(supplies, levels)[1]
 
 
 def supply_line(supplies, values):
