@@ -7,7 +7,7 @@ xshift sense sense base avss sg13_hv_nmos w=4u l=1u ; lifts sense one V_GS above
 xthreshold base avss avss rppd w=0.5u l=308u ; R_th 160 kOhm, releases at 1.6 times the unstable point of I_op
 xsink1 base base avss avss npn13G2 Nx=1 selft=0 ; diode, takes the sense current above V_BE/R_th, so no base is driven by a current
 xsink2 base base avss avss npn13G2 Nx=1 selft=0 ; second diode, so the detector carries half of the excess
-xdetector collector base avss avss npn13G2 Nx=1 selft=0 ; 2 to 3.5 uA while drive
+xdetector collector base avss avss npn13G2 Nx=1 selft=0 ; 2 to 3.5 uA while running
 xcascode load sense collector avss sg13_hv_nmos w=1u l=1u ; a quarter of xshift at a quarter of its current, holds the collector within 0.1 V of the base
 
 * The detector's collector sits near its base, too high to turn an NMOS off, so a mirror turns its current into a pull-down on start.
