@@ -339,14 +339,19 @@ def whole_dc_runs():
         idd = -number("i(vavdd)", supply_current)
         trimmed = code_for(number("v(vout)", vout32))
         start, stop, step = COMPARISON_SWEEP
+        vectors = ("v(vout)", "v(avdd)", *IOP)
         for code in sorted({0, trimmed, 63}):
             stage(f"whole circuit at code {code} over temperature and supply")
             spice.apply(code)
-            outer = f" vavdd {SUPPLIES[0]} {SUPPLIES[-1]} {SUPPLIES[1] - SUPPLIES[0]:.3f}"
-            vectors = ("v(vout)", "v(avdd)", *IOP)
-            temperature, vout, avdd, *iop = spice.temperature_rising(start, stop, step, vectors, f"whole_code{code}.txt", outer, len(SUPPLIES))
-            check_iop([(first + second) * 1e6 for first, second in zip(*iop)], f" at code {code}")
-            sweeps[code] = (np.array(temperature), np.array(avdd), np.array(vout))
+            # one sweep a supply, each from the held start, since a nested sweep starts each block from nothing
+            columns = []
+            for supply in SUPPLIES:
+                spice.send(f"alter vavdd dc={supply!r}")
+                columns.append(spice.temperature_rising(start, stop, step, vectors, f"whole_code{code}_{supply:g}v.txt"))
+            temperature, vout, avdd, *iop = (np.concatenate(parts) for parts in zip(*columns))
+            check_iop(list((iop[0] + iop[1]) * 1e6), f" at code {code}")
+            sweeps[code] = (temperature, avdd, vout)
+        spice.send(f"alter vavdd dc={TRIM_SUPPLY!r}")
         spice.print_aids()
     return number("v(vout)", vout32), idd, trimmed, sweeps
 

@@ -26,6 +26,10 @@ FAILURE = re.compile(r"\berror\b|aborted|interrupted|transient op started|no con
 AIDS = (("source", "Starting source stepping"), ("gmin", "gmin stepping"))
 GMIN_FACTOR = 3
 
+# the held start of benches/held.inc
+RELEASE = "vrelease"
+RELEASE_END = 11
+
 
 class SimulationError(RuntimeError):
     pass
@@ -46,7 +50,7 @@ def write_deck(name, title, lines, saves=("v(vout)", *IOP), whole=True):
         f".include {environment('SIGNOFF_HEADER')}",
         f".include {environment('SIGNOFF_NETLIST')}",
         # ngspice finds dut.inc's own ../cells/okeref.spice relative to dut.inc, wherever the deck lies
-        *([f".include {ROOT / 'benches' / 'dut.inc'}"] if whole else []),
+        *([f".include {ROOT / 'benches' / 'dut.inc'}", f".include {ROOT / 'benches' / 'held.inc'}"] if whole else []),
         *lines,
         f".save {' '.join(saves)}",
         ".end",
@@ -80,7 +84,7 @@ class Ngspice:
             text=True,
         )
         self.code = None
-        self.aids = Counter({"direct": 0, "gmin": 0, "source": 0, "cold_start": 0, "retry": 0})
+        self.aids = Counter({"direct": 0, "gmin": 0, "source": 0, "cold_start": 0, "retry": 0, "held": 0, "unheld": 0})
 
         # A failed operating point would fall back on a transient one, which can leave the
         # self-biased loop anywhere. optran with a zero step turns that fallback off.
@@ -141,7 +145,38 @@ class Ngspice:
             self.code = code
 
     def operating_point(self, temperature, *vectors):
-        """Return the printed text of each vector at an operating point, checking its temperature.
+        """Return the text of each vector at an operating point, from a held start where the deck has one."""
+        if self.held:
+            try:
+                point = self.held_point(temperature, vectors)
+                self.aids["held"] += 1
+                return point
+            except SimulationError:
+                self.aids["unheld"] += 1
+        return self.unheld_point(temperature, vectors)
+
+    @property
+    def held(self):
+        return "held.inc" in self.deck.read_text()
+
+    def held_point(self, temperature, vectors):
+        """The last point of the held start's release sweep, where no tie is left."""
+        table = self.deck.with_name("held.txt")
+        table.unlink(missing_ok=True)
+        lines = self.solve(
+            f"option temp={temperature}", f"dc {RELEASE} 0 {RELEASE_END} 1", f"wrdata {table.name} {' '.join(vectors)}"
+        )
+        self.check_temperature(lines, temperature)
+        rows = [line.split() for line in table.read_text().splitlines() if line.strip()] if table.exists() else []
+        if not rows or rows[0] != ["v-sweep", *vectors] or len(rows) != RELEASE_END + 2:
+            raise SimulationError(f"{table.name} does not hold the {RELEASE_END + 1} points of the release")
+        release, *values = rows[-1]
+        if number(RELEASE, release) != RELEASE_END:
+            raise SimulationError(f"the release ended at {release}, not at {RELEASE_END}")
+        return values
+
+    def unheld_point(self, temperature, vectors):
+        """An operating point from nothing.
 
         Gmin stepping by a factor of 3, the options' setting, failed at one mismatch sample at ss, -40 C, where
         ngspice's default of 10 failed too and 2 passed, so a failed point is solved once more at each of 10
@@ -162,15 +197,18 @@ class Ngspice:
             finally:
                 if factor is not None:
                     self.send(f"option gminfactor={GMIN_FACTOR}")
-        simulated = [float(match.group(1)) for line in lines if (match := TEMPERATURE.search(line))]
-        if not simulated or abs(simulated[-1] - float(temperature)) > 1e-6:
-            raise SimulationError(f"the operating point ran at {simulated} C, not {temperature} C")
-
+        self.check_temperature(lines, temperature)
         values = dict(match.groups() for line in lines if (match := VALUE.match(line.strip())))
         missing = [vector for vector in vectors if vector not in values]
         if missing:
             raise SimulationError(f"ngspice printed no value for {', '.join(missing)}")
         return [values[vector] for vector in vectors]
+
+    @staticmethod
+    def check_temperature(lines, temperature):
+        simulated = [float(match.group(1)) for line in lines if (match := TEMPERATURE.search(line))]
+        if not simulated or abs(simulated[-1] - float(temperature)) > 1e-6:
+            raise SimulationError(f"the analysis ran at {simulated} C, not {temperature} C")
 
     def temperature_sweep(self, start, stop, step, *vectors, name="sweep.txt"):
         """Return the temperatures and each vector of a DC temperature sweep as lists of floats."""
@@ -180,12 +218,23 @@ class Ngspice:
     def temperature_rising(self, cold, hot, step, vectors, name, outer="", blocks=1):
         """A DC temperature sweep, inner to an optional outer sweep, returned from cold to hot in each block.
 
-        The sweep runs from hot to cold, because its first point starts from nothing and that start
-        is about twice as fast at 85 C as at -40 C. On sf transistors the start at 85 C fails at about
-        a quarter of the trim codes and never at -40 C, so a failed sweep runs once more from the cold
-        end, and aid_cold_start counts it. Both find the same solutions.
+        The sweep runs from hot to cold. Where the deck has the held start, it begins one step above hot with
+        the ties on, drops them at hot and keeps the points from hot down. Otherwise, or where that fails, its
+        first point starts from nothing, which is about twice as fast at 85 C as at -40 C. On sf transistors
+        that start at 85 C fails at about a quarter of the trim codes and never at -40 C, so a failed sweep
+        runs once more from the cold end, and aid_cold_start counts it. All of them find the same solutions.
         """
         inner = round((hot - cold) / step) + 1
+        if self.held and not outer:
+            try:
+                self.send(f"alter {RELEASE} dc={RELEASE_END + 1}")
+                columns = self.table(f"dc temp {hot + step} {cold} {-step}", "temp-sweep", inner + 1, vectors, name)
+                self.aids["held"] += 1
+                return [column[1:][::-1] for column in columns]
+            except SimulationError:
+                self.aids["unheld"] += 1
+            finally:
+                self.send(f"alter {RELEASE} dc={RELEASE_END}")
         try:
             columns = self.table(f"dc temp {hot} {cold} {-step}{outer}", "temp-sweep", inner * blocks, vectors, name)
         except SimulationError:
