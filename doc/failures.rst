@@ -183,6 +183,8 @@ An operating point of the whole reference from nothing takes about 1300 Newton i
 
 A DC analysis in ngspice always starts from nothing, so the runs now solve no point twice where one analysis can carry it. The AC and transient decks read I_op from their own analysis's operating point instead of an extra one, and the tc bench takes the code from its reading at code 32 without solving the verify, which is the level bench's figure.
 
+With the standby circuits in place the point from nothing took about 2000 iterations, about 5 s alone at tt, and again without a trend in the gmin factor (1995 to 2381 iterations from 2 to 20 at tt, slow_cold sample 12 and fast_hot sample 3, copies of the level deck). The release that failed above came in one step. The python benches now start every operating point from a held start (benches/held.inc). Eight nodes of the loop, the buffer and vlog are tied through 10 Ohm to their running levels at tt and code 32, which follow avdd and the temperature, and a DC sweep of one source weakens every tie tenfold a step over eleven steps and drops it at the last, whose point is the circuit's own. It took 489 to 789 iterations at tt, slow_cold, fast_hot, sf_cold and slow_cold_fast_passives and at the two samples above, and gave the same output, I_op and vlog to the printed seven digits, including slow_cold sample 12, whose point from nothing fails at a gmin factor of 3. Ties on fourteen nodes took longer, and on two nodes about twice as long. A temperature sweep starts one step above 85 C with the ties on and drops them at 85 C, where ties at the 27 C levels either fell back on gmin stepping or, at sf_cold, found another solution 1 V away, while ties that follow the temperature passed at all seven cases with every point within 0.02 uV of the sweep from nothing, in 427 to 842 iterations against about 2200 (slow_cold sample 12 fell back and still agreed). A run whose held start fails solves from nothing as before, and aid_held and aid_unheld count both. With it the level bench at tt took 4.4 s a run alone against 14.2 s, and the tc bench 6.8 s against 12.8 s, with every figure the same (``signoff sim signoff/okeref.toml level tc model --corner tt``, extracted core, and single runs of the same folders). A nested sweep starts each outer step from nothing, so the model bench's whole-circuit runs now sweep each supply on its own from the held start. A held start of the core deck alone took more iterations than its start from nothing and is not used.
+
 Start-up detector in deep saturation
 ------------------------------------
 
