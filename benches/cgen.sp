@@ -53,8 +53,6 @@ bstart 0 k i = 60u*max(0, 1 - i(viop)/10u)
 .save v(string) i(viop)
 
 .control
-* one thread, since ngspice's default of two took 1.6 times the processor time for the same run
-set num_threads=1
 dc temp 27 85 1
 meas dc hot_vmax max v(string)
 meas dc hot_vmin min v(string)

@@ -8,8 +8,6 @@ vvout vout 0 dc 1.0
 .save v(bot) v(fb)
 
 .control
-* one thread, since ngspice's default of two took 1.6 times the processor time for the same run
-set num_threads=1
 dc temp -40 85 1
 let offset = v(bot) - (v(fb) - 1.0)
 let tc_ppm = (vecmax(offset) - vecmin(offset)) / (1.0 * 125) * 1e6

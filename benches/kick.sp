@@ -21,8 +21,6 @@ vempty empty 0 pulse({vdd} 0 1.5u 3n 3n 2u 5u)
 .save v(vout) @n.xdut.xmirror.xcascode_in1.nsg13_hv_pmos[ids] @n.xdut.xmirror.xcascode_in2.nsg13_hv_pmos[ids]
 
 .control
-* one thread, since ngspice's default of two took 1.6 times the processor time for the same run
-set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * six lines, the largest step 50 ns, the pulse edges force the fine steps

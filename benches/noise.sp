@@ -3,8 +3,6 @@ Okeref output noise from 10 Hz to 100 kHz into 20 pF at code 32
 vavdd avdd 0 dc {vdd} ac 1
 
 .control
-* one thread, since ngspice's default of two took 1.6 times the processor time for the same run
-set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op

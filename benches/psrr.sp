@@ -5,8 +5,6 @@ vavdd avdd 0 dc {vdd} ac 1
 .save v(vout) v(xdut.inp) @n.xdut.xmirror.xcascode_in1.nsg13_hv_pmos[ids] @n.xdut.xmirror.xcascode_in2.nsg13_hv_pmos[ids]
 
 .control
-* one thread, since ngspice's default of two took 1.6 times the processor time for the same run
-set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * one sweep for the figures and the curve, ten points a decade through 1, 10, 100 and 250 kHz

@@ -11,8 +11,6 @@ iref avdd tap63 dc 20u
 vbot bot 0 dc 0.7
 
 .control
-* one thread, since ngspice's default of two took 1.6 times the processor time for the same run
-set num_threads=1
 op
 let tap = vector(64)
 let n = 0

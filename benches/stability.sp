@@ -20,8 +20,6 @@ iprobe 0 fb_amp dc 0 ac 0
 .save v(fb) v(fb_amp) i(vprobe) @n.xdut.xmirror.xcascode_in1.nsg13_hv_pmos[ids] @n.xdut.xmirror.xcascode_in2.nsg13_hv_pmos[ids]
 
 .control
-* one thread, since ngspice's default of two took 1.6 times the processor time for the same run
-set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * voltage injection, then current injection; I_op from the first run's operating point

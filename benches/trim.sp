@@ -16,8 +16,6 @@ bhold 0 xdut.vlog i=2*(v(code) - floor(v(code)))*0.1*(v(held) - v(xdut.vlog))
 .save v(xdut.tap0) v(xdut.tap1) v(xdut.tap2) v(xdut.tap3) v(xdut.tap4) v(xdut.tap5) v(xdut.tap6) v(xdut.tap7) v(xdut.tap8) v(xdut.tap9) v(xdut.tap10) v(xdut.tap11) v(xdut.tap12) v(xdut.tap13) v(xdut.tap14) v(xdut.tap15) v(xdut.tap16) v(xdut.tap17) v(xdut.tap18) v(xdut.tap19) v(xdut.tap20) v(xdut.tap21) v(xdut.tap22) v(xdut.tap23) v(xdut.tap24) v(xdut.tap25) v(xdut.tap26) v(xdut.tap27) v(xdut.tap28) v(xdut.tap29) v(xdut.tap30) v(xdut.tap31) v(xdut.tap32) v(xdut.tap33) v(xdut.tap34) v(xdut.tap35) v(xdut.tap36) v(xdut.tap37) v(xdut.tap38) v(xdut.tap39) v(xdut.tap40) v(xdut.tap41) v(xdut.tap42) v(xdut.tap43) v(xdut.tap44) v(xdut.tap45) v(xdut.tap46) v(xdut.tap47) v(xdut.tap48) v(xdut.tap49) v(xdut.tap50) v(xdut.tap51) v(xdut.tap52) v(xdut.tap53) v(xdut.tap54) v(xdut.tap55) v(xdut.tap56) v(xdut.tap57) v(xdut.tap58) v(xdut.tap59) v(xdut.tap60) v(xdut.tap61) v(xdut.tap62) v(xdut.tap63)
 
 .control
-* one thread, since ngspice's default of two took 1.6 times the processor time for the same run
-set num_threads=1
 * A failed point must fail the run, not fall back on a transient operating point.
 optran 1 1 1 0 0 0
 
