@@ -223,3 +223,8 @@ A fast ramp starts the loop after it ends
 -----------------------------------------
 
 vlog comes from a 3 and 9 MOhm divider until the strip joins it, and the tree's wells and junctions put a few picofarads on it, so in the 10 us ramp vlog and awake lag the supply and the loop starts a few microseconds after the ramp ends, where the bias line then steps up and kicked vout through the Miller capacitor to 7.2% above its final value at slow_cold. An NMOS from vout to avss with its gate on missing holds vout down until the bias is there, and the 10 us ramp at slow_cold now stays below its final value, settled within 0.11% 50 us after the ramp against the 1% of the row. The 1 ms ramp still passes half of I_op at 1.35 to 1.82 V of supply (last whole CI run).
+
+The 0.6 V output's first cut lost the cold operating points
+-----------------------------------------------------------
+
+A first cut of the 0.6 V output (okeref_divider, okeref_lowbuffer with a folded-cascode first stage and the main buffer's hold, one more mirror unit, its benches, rows and model) met the rows it was run against at tt. With it in place, the ramp with stby high at tt put 3.3002 V from gate to drain on the main buffer's xmcascode_inp, whose drain the hold keeps at avdd while its gate, the bias line, has no current and sits at avss, and a weak PMOS on present that lifts the bias line took that to 3.14 V. A clean-clone CI run of that circuit, stopped once these had failed and before the kick, standby, trim and model benches, lost the operating point from nothing at the cold corners in gmin, source and transient stepping: the noise deck at slow_cold and sf_cold, the psrr deck at sf_cold, the stability deck at slow_cold, sf_cold and slow_cold_fast_passives, the 10 us and 1 ms ramps at sf_cold, and 8 of the 31 tc runs at slow_cold, where the held start of the sweep and both of its starts from nothing failed. Hints at the low buffer's running levels did not mend the psrr deck at sf_cold. The cut is kept apart from this line until the low buffer's DC solution at the cold corners is mended, and signoff/pending lists the 0.6 V output as not built.

@@ -57,7 +57,7 @@ The standby bench (benches/standby.sp) runs two sequences a corner, both from ze
 
 ## Results
 
-Every figure below comes from the last whole run of `.ci/run` on a clean clone (`signoff run` on the four configurations in signoff/, 43.8 minutes on 8 cores with signoff on four of them), where all four ended in SIGNOFF PASS. okeref_cgen, okeref_comp and okeref_rref are drawn, and every bench of the whole reference simulates their extracted netlists (capacitance only), while the mirror, bias, start-up, tree, filter, buffer and standby block stay schematic with estimated wire loads. signoff prints such rows as "met on the schematic", because seven blocks have no layout. The level and tc rows draw 30 fixed-seed mismatch samples at each of tt, slow_cold and fast_hot, and every other row runs at those three corners and at two corners of the project's own, slow_cold_fast_passives (ss transistors with bcs passives, -40 C, 3.0 V) and sf_cold (sf transistors, -40 C, 3.0 V). The model rows compare the fitted Verilog-A model with the whole transistor circuit at each corner.
+Every figure below comes from the last whole run of `.ci/run` on a clean clone (`signoff run` on the four configurations in signoff/, 35.8 minutes on 8 cores with signoff on four of them), where all four ended in SIGNOFF PASS. Its figures are those of the run before it to the printed digits, since only the benches' way of solving changed. okeref_cgen, okeref_comp and okeref_rref are drawn, and every bench of the whole reference simulates their extracted netlists (capacitance only), while the mirror, bias, start-up, tree, filter, buffer and standby block stay schematic with estimated wire loads. signoff prints such rows as "met on the schematic", because seven blocks have no layout. The level and tc rows draw 30 fixed-seed mismatch samples at each of tt, slow_cold and fast_hot, and every other row runs at those three corners and at two corners of the project's own, slow_cold_fast_passives (ss transistors with bcs passives, -40 C, 3.0 V) and sf_cold (sf transistors, -40 C, 3.0 V). The model rows compare the fitted Verilog-A model with the whole transistor circuit at each corner.
 
 | Row | Limit | Worst | Where | Range over corners and samples |
 |---|---|---|---|---|
@@ -109,7 +109,7 @@ The project's own rows add these.
 | startup_vgd, largest sg13_hv V_GD during both ramps | at most 3.3 V | 3.22 V | fast_hot, 10 us | 2.16 to 3.22 V |
 | model_standby, the model's idle current at 3.3 V against the whole circuit's | within 20% | 0.56% | slow_cold | 0.10 to 0.56% |
 
-The model's own sigma of the untrimmed level, from its 1000 samples, is 7.04 to 7.08 mV at the five corners, against the transistors' 7.33 to 7.41 mV over the 30 samples of the level row. That row read 7.08 to 7.14 mV before standby. The new devices of the mirror, start-up and buffer come before okeref_rref, okeref_comp, the tree and the buffer's pair in the netlist, so each sample's mismatch draw of those blocks changed, and the tc row's worst sample moved with it from 59.8 to 65.5 ppm/C. The other project rows hold I_op within 20 uA +-20% wherever a figure is taken (17.8 to 21.8 uA seen), so no figure comes from the zero or the unstable equilibrium of the self-biased loop. The output never rises more than 5% above its final value during either ramp (worst 0.058% above, slow_cold, 1 ms), every HBT's base-emitter voltage stays above -0.8 V (worst -0.018 V) and every sg13_hv gate-source voltage below 3.3 V (worst 3.14 V in standby at fast_hot), and the trim bench proves that every code lands on its own tap. The largest gate-drain voltage, watched since standby, is 3.295 V at tt in the ramp with stby high, 5 mV under its limit, and it passes 3.3 V at five crossings at 3.6 V (doc/crossings.rst, signoff/pending). The level and tc benches print the aid each operating point needed. In that run every operating point converged in gmin stepping and none needed source stepping. At slow_cold, sample 12, the level bench's point failed at the options' gmin factor of 3 and at 10 and passed at 2, and the tc bench's passed at 10 (aid_retry). The tc bench's sweep at sf_cold and the model bench's whole-circuit sweeps at sf_cold failed at their hot start and ran once more from the cold end (aid_cold_start, doc/failures.rst). No other analysis is repeated.
+The model's own sigma of the untrimmed level, from its 1000 samples, is 7.04 to 7.08 mV at the five corners, against the transistors' 7.33 to 7.41 mV over the 30 samples of the level row. That row read 7.08 to 7.14 mV before standby. The new devices of the mirror, start-up and buffer come before okeref_rref, okeref_comp, the tree and the buffer's pair in the netlist, so each sample's mismatch draw of those blocks changed, and the tc row's worst sample moved with it from 59.8 to 65.5 ppm/C. The other project rows hold I_op within 20 uA +-20% wherever a figure is taken (17.8 to 21.8 uA seen), so no figure comes from the zero or the unstable equilibrium of the self-biased loop. The output never rises more than 5% above its final value during either ramp (worst 0.058% above, slow_cold, 1 ms), every HBT's base-emitter voltage stays above -0.8 V (worst -0.018 V) and every sg13_hv gate-source voltage below 3.3 V (worst 3.14 V in standby at fast_hot), and the trim bench proves that every code lands on its own tap. The largest gate-drain voltage, watched since standby, is 3.295 V at tt in the ramp with stby high, 5 mV under its limit, and it passes 3.3 V at five crossings at 3.6 V (doc/crossings.rst, signoff/pending). The level, tc and model benches start every operating point and temperature sweep of the whole circuit from a held start (benches/held.inc, doc/failures.rst). Eight nodes of the loop, the buffer and vlog are tied through 10 Ohm to their running levels at tt, and a DC sweep drops the ties over eleven decades, so its last point, where no tie carries current, is the circuit's own. The benches print the aid each point needed. In that run every held start converged, so no point fell back on a start from nothing, no retry at another gmin factor was needed and no sweep ran from the cold end (aid_held, aid_unheld, aid_retry, aid_cold_start). No other analysis is repeated.
 
 Every DC analysis solves at reltol 1e-6 with dynamic gmin stepping by a factor of 3, the kick transient, the standby sequences and the 10 us ramp at 1e-4 with KLU, and the 1 ms ramp at 1e-5 with KLU, where 1e-4 stopped at the loop's snap at one corner (doc/failures.rst). tc_kink shows what that buys. At 1e-4 the temperature sweep carried steps of about 50 uV between neighbouring points, whose place moved from run to run, and at 1e-6 the largest distance is the curve's own curvature near 85 C, below 5 uV.
 
@@ -239,24 +239,24 @@ make test       # layout, extraction, pytest, then signoff run on every configur
 
 `.ci/run` installs what the tests use (matplotlib too, for the plots), runs `make` once as a new user would, calls `make test`, and prints its wall time and the processor time of everything it ran, the package installs included, with the host's processor and core count. `make` alone took about 25 s on an idle machine, 12 s for the layouts and their extraction and 11 s for the level.
 
-CI's cost is counted in yardsticks, its core-seconds divided by the CPU seconds of a fixed SG13G2 workload (the yardstick, the least of three runs of a deck of inverters, an npn13G2 mirror and an rppd string) on the same host, idle, because hosts differ in speed by more than two to one. The last whole run on a clean clone took 43.8 minutes on an 8-core AMD EPYC host and 161.4 core-minutes (9684 core-seconds) by its own line, with signoff on four cores at a time. The yardstick read 5.50 and 5.45 s on that host right after the run, against 3.91 to 4.41 s on the same host before standby, and the least is taken, so the run cost about 1777 yardsticks. The run before standby cost 80.3 core-minutes, about 1230 yardsticks at that day's 3.91 s. The plan asks for at most 1000 with the modes, and the issue that brought standby asks for under 150 core-minutes, and this run misses both, so signoff/pending lists it. The benches of signoff/okeref.toml took, in core-minutes of run time summed over their runs from the times of each run folder's files, and in yardsticks at 5.45 s:
+CI's cost is counted in yardsticks, its core-seconds divided by the CPU seconds of a fixed SG13G2 workload (the yardstick, the least of three runs of a deck of inverters, an npn13G2 mirror and an rppd string) on the same host, idle, because hosts differ in speed by more than two to one. The last whole run on a clean clone took 35.8 minutes on an 8-core AMD EPYC host and 126.0 core-minutes (7562 core-seconds) by its own line, with signoff on four cores at a time and nothing else running. The yardstick read 5.00 and 5.21 s on that host right after it, and the least is taken, so the run cost about 1512 yardsticks. The run before the held start cost 161.4 core-minutes, about 1777 yardsticks at 5.45 s, and the run before standby 80.3 core-minutes, about 1230 yardsticks at 3.91 s. The issue that brought standby asks for under 150 core-minutes, which this run meets, but the plan asks for at most 1000 yardsticks with the modes, which it misses, so signoff/pending lists it. The benches of signoff/okeref.toml took, in core-minutes of run time summed over their runs from the times of each run folder's files, and in yardsticks at 5.00 s:
 
 | Bench | Runs | Core-minutes | Yardsticks |
 |---|---|---|---|
-| tc | 95 | 34.9 | 385 |
-| level | 95 | 27.9 | 307 |
-| model | 5 | 22.2 | 244 |
-| standby | 10 | 16.0 | 176 |
-| start-up | 14 | 15.5 | 170 |
-| model_standby | 5 | 10.4 | 114 |
-| kick | 10 | 8.3 | 92 |
-| stability | 15 | 5.6 | 62 |
-| noise | 5 | 3.1 | 34 |
-| trim | 5, of 64 codes each | 3.1 | 34 |
-| psrr | 5 | 0.8 | 9 |
-| the three circuit faults | 7 | 8.8 | 97 |
+| tc | 95 | 25.9 | 311 |
+| start-up | 14 | 14.6 | 175 |
+| level | 95 | 14.5 | 174 |
+| standby | 10 | 13.7 | 164 |
+| model | 5 | 12.5 | 150 |
+| model_standby | 5 | 8.7 | 105 |
+| kick | 10 | 7.3 | 88 |
+| stability | 15 | 5.0 | 60 |
+| noise | 5 | 3.6 | 43 |
+| trim | 5, of 64 codes each | 3.2 | 38 |
+| psrr | 5 | 0.9 | 11 |
+| the three circuit faults | 7 | 10.2 | 123 |
 
-The level and tc benches cost about twice what they did before standby. Every operating point from nothing now steps its gmin by a factor of 3 instead of 10, which the standby circuits need at ss and -40 C (doc/failures.rst), and about twice as many steps make each point about twice as long. The standby bench's two sequences a corner and the standby fault's five runs of the shorter sequence add about an eighth, and the model's standby transients, now a bench of their own (model_standby), about a fifteenth. The trim bench steps its codes by continuation with a hold on vlog between codes. Each circuit fault reruns one run of its bench at one corner, five for the standby fault. The AC and transient decks read I_op from their own analysis's operating point, the AC and transient decks solve with KLU, and the noise deck without it, since KLU breaks .noise. The temperature sweeps of the tc and model benches start at 85 C, where a first point is about twice as fast to solve as at -40 C. signoff runs on half the host's cores, at least two (Makefile), since eight runs side by side took about a fifth more processor time each than two did.
+An operating point of the whole circuit from nothing takes about 2000 Newton iterations of gmin stepping, about 5 s alone, whatever the gmin factor (doc/failures.rst), and the held start takes about 500 to 800. Alone at tt a level run took 4.4 s against 14.2 s before it and a tc run 6.8 s against 12.8 s, with every figure the same, and the model bench's whole-circuit runs now sweep each supply on its own from a held start, since a nested sweep starts each outer step from nothing. The tc bench's 25 temperature steps cost about 0.1 s each for the models' temperature update, and its sweep starts one step above 85 C with ties that follow the temperature. The transient and AC decks still solve their running points from nothing, and the standby bench's two sequences, the start-up ramps and the standby fault's five runs of the shorter sequence now cost about as much as the level and tc benches together. The trim bench steps its codes by continuation with a hold on vlog between codes. Each circuit fault reruns one run of its bench at one corner, five for the standby fault. The AC and transient decks read I_op from their own analysis's operating point, the AC and transient decks solve with KLU, and the noise deck without it, since KLU breaks .noise. signoff runs every ngspice run on one thread through its own start-up file, and on half the host's cores, at least two (Makefile), since eight runs side by side took about a fifth more processor time each than two did.
 
 ## Documents
 
