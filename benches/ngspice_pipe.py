@@ -85,6 +85,8 @@ class Ngspice:
         )
         self.code = None
         self.aids = Counter({"direct": 0, "gmin": 0, "source": 0, "cold_start": 0, "retry": 0, "held": 0, "unheld": 0})
+        # write_deck includes the held start in every whole-circuit deck that wants it
+        self.held = "held.inc" in self.deck.read_text()
 
         # A failed operating point would fall back on a transient one, which can leave the
         # self-biased loop anywhere. optran with a zero step turns that fallback off.
@@ -154,10 +156,6 @@ class Ngspice:
             except SimulationError:
                 self.aids["unheld"] += 1
         return self.unheld_point(temperature, vectors)
-
-    @property
-    def held(self):
-        return "held.inc" in self.deck.read_text()
 
     def held_point(self, temperature, vectors):
         """The last point of the held start's release sweep, where no tie is left."""

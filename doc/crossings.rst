@@ -171,3 +171,39 @@ The commands:
 - ``signoff sim benches/crossings.toml standby --samples 0 --corner slow_cold --at temp=85``
 - ``signoff sim benches/crossings.toml standby --samples 0 --corner sf_cold --at vdd=3.6``
 - ``signoff sim benches/crossings.toml standby --samples 0 --corner sf_hot,fs_cold,fs_hot,ff_wcs_hot``
+
+The held start at the crossings
+-------------------------------
+
+With the held start of the level and tc benches (doc/failures.rst), both ran once more at the four crossings with nominal devices (``signoff sim benches/crossings.toml tc level --samples 0 --corner sf_hot,fs_cold,fs_hot,ff_wcs_hot``, extracted core). Every held start converged, with no start from nothing, no retry and no sweep from the cold end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - level after trim (V)
+     - code
+     - tc (ppm/C)
+     - kink (uV)
+   * - sf, 85 C, 3.6 V
+     - 0.99968
+     - 35
+     - 4.635
+     - 4.768
+   * - fs, -40 C, 3.0 V
+     - 0.99967
+     - 35
+     - 4.714
+     - 4.650
+   * - fs, 85 C, 3.6 V
+     - 0.99967
+     - 35
+     - 4.675
+     - 4.715
+   * - ff, 85 C, 3.6 V, wcs passives
+     - 0.99957
+     - 31
+     - 16.97
+     - 4.910
+
+The psrr, stability, start-up, trim, kick and standby decks, which solve as before, did not run again there (signoff/pending, crossings_rerun).
