@@ -94,7 +94,7 @@ The commands:
 Standby at the crossings
 ------------------------
 
-The standby deck ran both its sequences once at each crossing, on the circuit with the standby circuits. Sequence 2 ramps the supply with stby high and wakes 105 us after the ramp, sequence 1 enters standby from the running state, wakes after 200 us and takes a 2 us standby pulse. The standby current, vout in standby and the gate-source voltage met their limits everywhere, and every wake settled on the running point. The largest gate-drain voltage of an sg13_hv device passed 3.3 V at five crossings at 3.6 V, most in sequence 2, where the supply ramps with stby high, while the CI corner fast_hot (ff, 85 C, 3.6 V, bcs) reads 3.28 V. In the ramp with stby high the stby input reads low until vlog, which lags the supply through its 3 and 9 MOhm divider and the tree's capacitance, passes about 1 V, so the buffer starts for a few microseconds and its NMOS cascodes see nearly the whole supply from gate to drain at the end of the ramp (3.295 V at tt, the CI figure closest to its limit). The case stays open on signoff/pending.
+The standby deck ran both its sequences once at each crossing, on the circuit with the standby circuits. Sequence 2 ramps the supply with stby high and wakes 105 us after the ramp, sequence 1 enters standby from the running state, wakes after 200 us and takes a 2 us standby pulse. The standby current, vout in standby and the gate-source voltage met their limits everywhere, and every wake settled on the running point. The largest gate-drain voltage of an sg13_hv device passed 3.3 V at five crossings at 3.6 V, most in sequence 2, where the supply ramps with stby high, while the CI corner fast_hot (ff, 85 C, 3.6 V, bcs) reads 3.28 V. In the ramp with stby high the stby input reads low until vlog, which lags the supply through its 3 and 9 MOhm divider and the tree's capacitance, passes about 1 V, so the buffer starts for a few microseconds and its NMOS cascodes see nearly the whole supply from gate to drain at the end of the ramp (3.295 V at tt, the CI figure closest to its limit). A ramp with stby low passes the rating too. The start-up bench, run once on this circuit at ff, -40 C, 3.6 V with bcs (``signoff sim benches/crossings.toml startup --samples 0 --corner fast_hot --at temp=-40``), read 3.33 V from gate to drain on xbuffer's xmcascode_inp in its 10 us ramp at code 32 into 20 pF, and met its other rows there. The case stays open on signoff/pending.
 
 .. list-table::
    :header-rows: 1

@@ -212,3 +212,8 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - serious
      - Breakpoints every 10 ns for 2 us and every 25 ns for 10 us after each wake, and every 25 ns for 5 us after each entry. 50 ns after the wakes alone stopped at an entry at sf_cold, and 25 ns stopped at the wake after the 2 us pulse.
      - the standby rows at every corner; the crossings in doc/crossings.rst
+   * - 41
+     - The start-up bench runs code 32 into 20 pF alone. At slow_cold, code 31 into 5 pF overshoots past 5%.
+     - serious
+     - Start-up figures are stated at code 32 and 20 pF. The overshoot is not mended.
+     - no row

@@ -69,7 +69,7 @@ Every figure below comes from the last whole run of `.ci/run` on a clean clone (
 | noise, 10 Hz to 100 kHz into 20 pF (extracted) | at most 60 uVrms | 37.3 uVrms | fast_hot | 29.0 to 37.3 uVrms |
 | psrr at 1 kHz (extracted) | at least 45 dB | 80.1 dB | fast_hot | 80.1 to 81.7 dB |
 | phase_margin, 5 to 50 pF | at least 50 deg | 65.2 deg | fast_hot, 50 pF | 65.2 to 86.2 deg |
-| startup, 10 us and 1 ms ramps | within 1% after 50 us | 0.113% | slow_cold, 10 us | 0 to 0.113% |
+| startup, 10 us and 1 ms ramps, code 32, 20 pF | within 1% after 50 us | 0.113% | slow_cold, 10 us | 0 to 0.113% |
 | supply_current | at most 300 uA | 215.7 uA | tt | |
 | trim_step | at most 1.5 mV | 1.462 mV | slow_cold | 1.449 to 1.462 mV |
 | trim_down | at least 45 mV | 45.64 mV | fast_hot | 45.64 to 46.06 mV |
@@ -109,7 +109,7 @@ The project's own rows add these.
 | startup_vgd, largest sg13_hv V_GD during both ramps | at most 3.3 V | 3.22 V | fast_hot, 10 us | 2.16 to 3.22 V |
 | model_standby, the model's idle current at 3.3 V against the whole circuit's | within 20% | 0.56% | slow_cold | 0.10 to 0.56% |
 
-The model's own sigma of the untrimmed level, from its 1000 samples, is 7.04 to 7.08 mV at the five corners, against the transistors' 7.33 to 7.41 mV over the 30 samples of the level row. That row read 7.08 to 7.14 mV before standby. The new devices of the mirror, start-up and buffer come before okeref_rref, okeref_comp, the tree and the buffer's pair in the netlist, so each sample's mismatch draw of those blocks changed, and the tc row's worst sample moved with it from 59.8 to 65.5 ppm/C. The other project rows hold I_op within 20 uA +-20% wherever a figure is taken (17.8 to 21.8 uA seen), so no figure comes from the zero or the unstable equilibrium of the self-biased loop. The output never rises more than 5% above its final value during either ramp (worst 0.058% above, slow_cold, 1 ms), every HBT's base-emitter voltage stays above -0.8 V (worst -0.018 V) and every sg13_hv gate-source voltage below 3.3 V (worst 3.14 V in standby at fast_hot), and the trim bench proves that every code lands on its own tap. The largest gate-drain voltage, watched since standby, is 3.295 V at tt in the ramp with stby high, 5 mV under its limit, and it passes 3.3 V at five crossings at 3.6 V (doc/crossings.rst, signoff/pending). The level, tc and model benches start every operating point and temperature sweep of the whole circuit from a held start (benches/held.inc, doc/failures.rst). Eight nodes of the loop, the buffer and vlog are tied through 10 Ohm to their running levels at tt, and a DC sweep drops the ties over eleven decades, so its last point, where no tie carries current, is the circuit's own. The benches print the aid each point needed. In that run every held start converged, so no point fell back on a start from nothing, no retry at another gmin factor was needed and no sweep ran from the cold end (aid_held, aid_unheld, aid_retry, aid_cold_start). No other analysis is repeated.
+The model's own sigma of the untrimmed level, from its 1000 samples, is 7.04 to 7.08 mV at the five corners, against the transistors' 7.33 to 7.41 mV over the 30 samples of the level row. That row read 7.08 to 7.14 mV before standby. The new devices of the mirror, start-up and buffer come before okeref_rref, okeref_comp, the tree and the buffer's pair in the netlist, so each sample's mismatch draw of those blocks changed, and the tc row's worst sample moved with it from 59.8 to 65.5 ppm/C. The other project rows hold I_op within 20 uA +-20% wherever a figure is taken (17.8 to 21.8 uA seen), so no figure comes from the zero or the unstable equilibrium of the self-biased loop. At code 32 into 20 pF the output never rises more than 5% above its final value during either ramp (worst 0.058% above, slow_cold, 1 ms). Codes with more trim pins high than code 32 start later in the 10 us ramp at slow_cold, so they settle less far by 50 us, and at code 31 into 5 pF the output overshoots by more than the 5% of the row startup_peak, which fails. Every HBT's base-emitter voltage stays above -0.8 V (worst -0.018 V) and every sg13_hv gate-source voltage below 3.3 V (worst 3.14 V in standby at fast_hot), and the trim bench proves that every code lands on its own tap. The largest gate-drain voltage, watched since standby, is 3.295 V at tt in the ramp with stby high, 5 mV under its limit, and it passes 3.3 V at five crossings at 3.6 V (doc/crossings.rst, signoff/pending). The level, tc and model benches start every operating point and temperature sweep of the whole circuit from a held start (benches/held.inc, doc/failures.rst). Eight nodes of the loop, the buffer and vlog are tied through 10 Ohm to their running levels at tt, and a DC sweep drops the ties over eleven decades, so its last point, where no tie carries current, is the circuit's own. The benches print the aid each point needed. In that run every held start converged, so no point fell back on a start from nothing, no retry at another gmin factor was needed and no sweep ran from the cold end (aid_held, aid_unheld, aid_retry, aid_cold_start). No other analysis is repeated.
 
 Every DC analysis solves at reltol 1e-6 with dynamic gmin stepping by a factor of 3, the kick transient, the standby sequences and the 10 us ramp at 1e-4 with KLU, and the 1 ms ramp at 1e-5 with KLU, where 1e-4 stopped at the loop's snap at one corner (doc/failures.rst). tc_kink shows what that buys. At 1e-4 the temperature sweep carried steps of about 50 uV between neighbouring points, whose place moved from run to run, and at 1e-6 the largest distance is the curve's own curvature near 85 C, below 5 uV.
 

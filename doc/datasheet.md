@@ -44,9 +44,9 @@ Typical is tt with nominal devices at 27 C and 3.3 V unless a condition says oth
 | settling after a sampling kick | 2 pF connected once every 5 us, 20 and 50 pF, 2 us after each connection | | 0.00005 | 0.00018 | % | kick, row kick_settle |
 | dip at a sampling kick | 2 pF into 20 pF | 76.0 | 77.0 | 77.0 | mV | kick, figure dip_mv |
 | dip at a sampling kick | 2 pF into 50 pF | 35.1 | 35.4 | 35.4 | mV | kick, figure dip_mv |
-| settling after power-up | 50 us after a 10 us or 1 ms ramp from 0 V | | 0.009 | 0.113 | % of final | startup, row startup |
+| settling after power-up | 50 us after a 10 us or 1 ms ramp from 0 V, code 32, 20 pF | | 0.009 | 0.113 | % of final | startup, row startup |
 | supply at which I_op passes half its final value | 1 ms ramp from 0 V | 1.35 | 1.58 | 1.82 | V | startup, row startup_supply_half_iop |
-| overshoot at power-up | during and after either ramp | | | 0.058 | % of final | startup, row startup_peak |
+| overshoot at power-up | during and after either ramp, code 32, 20 pF | | | 0.058 | % of final | startup, row startup_peak |
 | supply current | after start-up, tt only | | 215.7 | | uA | startup, row supply_current |
 | supply current | 27 C, 3.3 V, each corner's process | 199.3 | 215.7 | 235.9 | uA | model, figure idd |
 | supply current in standby | 100 us into standby after a ramp with stby high, avdd and the pins together | 0.56 | 0.82 | 1.49 | uA | standby, row standby_current |
@@ -62,7 +62,7 @@ Typical is tt with nominal devices at 27 C and 3.3 V unless a condition says oth
 | output impedance | 1 kHz, code 32, each corner's temperature and supply | 1.20 | 1.82 | 2.02 | Ohm | model, figure zout_transistors_1k_ohm |
 | output impedance | 100 kHz, code 32, each corner's temperature and supply | 113.2 | 169.7 | 169.7 | Ohm | model, figure zout_transistors_100k_ohm |
 
-The supply rejection rows take vout against a 1 V ripple on avdd. The buffer input carries -81.7, -62.9, -51.8 and -52.4 dB of it at 1, 10, 100 and 250 kHz at worst (psrr bench, figures inp_1k_db, inp_10k_db, inp_100k_db and inp_250k_db), and the curve below shows both. Every figure above is from the transistors. The next ones are from the Verilog-A model, fitted at each corner by the model bench and compared with the whole circuit there.
+The supply rejection rows take vout against a 1 V ripple on avdd. The buffer input carries -81.7, -62.9, -51.8 and -52.4 dB of it at 1, 10, 100 and 250 kHz at worst (psrr bench, figures inp_1k_db, inp_10k_db, inp_100k_db and inp_250k_db), and the curve below shows both. Codes with more trim pins high than code 32 start later in the 10 us ramp at slow_cold, so they settle less far by 50 us, and at code 31 into 5 pF the output overshoots by more than the 5% of the row startup_peak, which fails. Every figure above is from the transistors. The next ones are from the Verilog-A model, fitted at each corner by the model bench and compared with the whole circuit there.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -77,7 +77,7 @@ The supply rejection rows take vout against a 1 V ripple on avdd. The buffer inp
 
 stby high stops the reference's current loop and pulls vout to avss, and the macro then draws only the standby current from avdd and its pins. stby low wakes it, and vout returns to its running value. The sequence for an idle frame is this.
 
-1. Hold stby low while the supply ramps, or high if the first frame is idle. Either is safe, and a part powered up in standby stays there at the standby current.
+1. Hold stby low while the supply ramps, or high if the first frame is idle. Either order starts the part, and a part powered up in standby stays there at the standby current. At some crossings of process and temperature at 3.6 V outside CI's corners, either ramp takes an sg13_hv device past its 3.3 V rating from gate to drain, which stays open (doc/crossings.rst).
 2. Before an idle frame, after the last conversion of the active frame, raise stby. vout falls to avss within about 1 us with no peak above its running value.
 3. At least 100 us before the next active frame, lower stby. vout is within 0.1% of its running value 100 us after the wake and never more than 1% above it on the way.
 4. A short standby pulse is harmless. The loop returns to its running point, not to its unstable equilibrium, after a pulse of 2 us.
