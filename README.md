@@ -57,7 +57,7 @@ The standby bench (benches/standby.sp) runs two sequences a corner, both from ze
 
 ## Results
 
-Every figure below comes from the last whole run of `.ci/run` on a clean clone (`signoff run` on the four configurations in signoff/, 35.8 minutes on 8 cores with signoff on four of them), where all four ended in SIGNOFF PASS. Its figures are those of the run before it to the printed digits, since only the benches' way of solving changed. okeref_cgen, okeref_comp and okeref_rref are drawn, and every bench of the whole reference simulates their extracted netlists (capacitance only), while the mirror, bias, start-up, tree, filter, buffer and standby block stay schematic with estimated wire loads. signoff prints such rows as "met on the schematic", because seven blocks have no layout. The level and tc rows draw 30 fixed-seed mismatch samples at each of tt, slow_cold and fast_hot, and every other row runs at those three corners and at two corners of the project's own, slow_cold_fast_passives (ss transistors with bcs passives, -40 C, 3.0 V) and sf_cold (sf transistors, -40 C, 3.0 V). The model rows compare the fitted Verilog-A model with the whole transistor circuit at each corner.
+Every figure below comes from a whole run of `.ci/run` on a clean clone (`signoff run` on the four configurations in signoff/, 35.8 minutes on 8 cores with signoff on four of them), where all four ended in SIGNOFF PASS. Its figures are those of the run before it to the printed digits, since only the benches' way of solving changed. The last whole run, after a change to the documents alone, also ended in SIGNOFF PASS on all four, wrote the same plots byte for byte, and gave the same figures in the level, start-up and gate-drain rows that were compared with these. okeref_cgen, okeref_comp and okeref_rref are drawn, and every bench of the whole reference simulates their extracted netlists (capacitance only), while the mirror, bias, start-up, tree, filter, buffer and standby block stay schematic with estimated wire loads. signoff prints such rows as "met on the schematic", because seven blocks have no layout. The level and tc rows draw 30 fixed-seed mismatch samples at each of tt, slow_cold and fast_hot, and every other row runs at those three corners and at two corners of the project's own, slow_cold_fast_passives (ss transistors with bcs passives, -40 C, 3.0 V) and sf_cold (sf transistors, -40 C, 3.0 V). The model rows compare the fitted Verilog-A model with the whole transistor circuit at each corner.
 
 | Row | Limit | Worst | Where | Range over corners and samples |
 |---|---|---|---|---|
@@ -239,7 +239,7 @@ make test       # layout, extraction, pytest, then signoff run on every configur
 
 `.ci/run` installs what the tests use (matplotlib too, for the plots), runs `make` once as a new user would, calls `make test`, and prints its wall time and the processor time of everything it ran, the package installs included, with the host's processor and core count. `make` alone took about 25 s on an idle machine, 12 s for the layouts and their extraction and 11 s for the level.
 
-CI's cost is counted in yardsticks, its core-seconds divided by the CPU seconds of a fixed SG13G2 workload (the yardstick, the least of three runs of a deck of inverters, an npn13G2 mirror and an rppd string) on the same host, idle, because hosts differ in speed by more than two to one. The last whole run on a clean clone took 35.8 minutes on an 8-core AMD EPYC host and 126.0 core-minutes (7562 core-seconds) by its own line, with signoff on four cores at a time and nothing else running. The yardstick read 5.00 and 5.21 s on that host right after it, and the least is taken, so the run cost about 1512 yardsticks. The run before the held start cost 161.4 core-minutes, about 1777 yardsticks at 5.45 s, and the run before standby 80.3 core-minutes, about 1230 yardsticks at 3.91 s. The issue that brought standby asks for under 150 core-minutes, which this run meets, but the plan asks for at most 1000 yardsticks with the modes, which it misses, so signoff/pending lists it. The benches of signoff/okeref.toml took, in core-minutes of run time summed over their runs from the times of each run folder's files, and in yardsticks at 5.00 s:
+CI's cost is counted in yardsticks, its core-seconds divided by the CPU seconds of a fixed SG13G2 workload (the yardstick, the least of three runs of a deck of inverters, an npn13G2 mirror and an rppd string) on the same host, idle, because hosts differ in speed by more than two to one. The last whole run on a clean clone took 80.1 minutes on an 8-core AMD EPYC host and 292.4 core-minutes (17544 core-seconds) by its own line, with signoff on four cores at a time and nothing else running. The yardstick read 8.60 to 10.22 s on that host right after it, and the least is taken, so the run cost about 2040 yardsticks. The run before it, of the same circuit, took 35.8 minutes and 126.0 core-minutes (7562 core-seconds) on a host whose yardstick read 5.00 and 5.21 s, about 1512 yardsticks, so the count still moves by about a third from host to host. The run before the held start cost 161.4 core-minutes, about 1777 yardsticks at 5.45 s, and the run before standby 80.3 core-minutes, about 1230 yardsticks at 3.91 s. The plan asks for at most 1000 yardsticks with the modes, which both runs miss, so signoff/pending lists it. In the run of 1512 yardsticks the benches of signoff/okeref.toml took, in core-minutes of run time summed over their runs from the times of each run folder's files, and in yardsticks at 5.00 s:
 
 | Bench | Runs | Core-minutes | Yardsticks |
 |---|---|---|---|

@@ -62,7 +62,9 @@ Typical is tt with nominal devices at 27 C and 3.3 V unless a condition says oth
 | output impedance | 1 kHz, code 32, each corner's temperature and supply | 1.20 | 1.82 | 2.02 | Ohm | model, figure zout_transistors_1k_ohm |
 | output impedance | 100 kHz, code 32, each corner's temperature and supply | 113.2 | 169.7 | 169.7 | Ohm | model, figure zout_transistors_100k_ohm |
 
-The supply rejection rows take vout against a 1 V ripple on avdd. The buffer input carries -81.7, -62.9, -51.8 and -52.4 dB of it at 1, 10, 100 and 250 kHz at worst (psrr bench, figures inp_1k_db, inp_10k_db, inp_100k_db and inp_250k_db), and the curve below shows both. Codes with more trim pins high than code 32 start later in the 10 us ramp at slow_cold, so they settle less far by 50 us, and at code 31 into 5 pF the output overshoots by more than the 5% of the row startup_peak, which fails. Every figure above is from the transistors. The next ones are from the Verilog-A model, fitted at each corner by the model bench and compared with the whole circuit there.
+The start-up rows hold at code 32 into 20 pF. Codes with more trim pins high than code 32 start later in the 10 us ramp at slow_cold, so they settle less far by 50 us, and at code 31 into 5 pF the output overshoots by more than the 5% of the row startup_peak, which fails.
+
+The supply rejection rows take vout against a 1 V ripple on avdd. The buffer input carries -81.7, -62.9, -51.8 and -52.4 dB of it at 1, 10, 100 and 250 kHz at worst (psrr bench, figures inp_1k_db, inp_10k_db, inp_100k_db and inp_250k_db), and the curve below shows both. Every figure above is from the transistors. The next ones are from the Verilog-A model, fitted at each corner by the model bench and compared with the whole circuit there.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
